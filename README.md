@@ -1,0 +1,40 @@
+# AFRA
+
+AFRA is a library of NULL Convention Logic (NCL) threshold-gate cells for the IHP SG13G2 process. It holds the gates of a dual-rail NCL full adder in three rival circuit styles (static, semi-static, and Boolean gates with an SR latch), so that you can compare them as cells that are clean in the kit's DRC and LVS, work after extraction, abut, and route in a real block. The study behind it places and routes a 4-bit dual-rail ripple adder in each style and measures which one draws the quietest supply current.
+
+Every cell is drawn by a Magic Tcl script on a tapless 8-track template (3.36 um high, 0.48 um sites), with afra_tap as the well tie and row end. The cells available now are:
+
+| Cell | Function | Ports |
+|---|---|---|
+| afra_inv_1 | Z = !A | A Z |
+| afra_tap | NWell tie to VDD, substrate tie to VSS | none |
+| afra_th22n_1 | TH22 (C-element) with active-high reset to NULL | A B RST Z |
+| afra_th23s_1 | static TH23, Z = AB + AC + BC with hysteresis | A B C Z |
+| afra_th34w2s_1 | static TH34w2, Z = AB + AC + AD + BCD, A weighted 2 | A B C D Z |
+
+Every cell also has the supply ports VDD and VSS. doc/cells.md gives each cell's size, and doc/design_review.rst lists the findings of the plan's review with the test or run that covers each.
+
+## Set-up
+
+You need the IHP SG13G2 kit under `$PDK_ROOT` (the default is /opt/pdk), Magic 8.3, Netgen, KLayout, ngspice and tclsh on your path. Two commands build and check the library:
+
+    make         # draws every cell and writes its layout and LEF views
+    make test    # runs the tests and the sign-off
+
+`make` writes the layouts to build/mag/ and copies the LEF abstracts that Magic writes into lef/, where they are committed. `make test` builds the layouts again, runs the tcltest suites in tests/ (their last line reads `N passed, N failed`) and then the sign-off.
+
+## Sign-off
+
+The project needs the machine's sign-off command, `signoff`, which judges what the project has built: DRC and abutment in the kit's KLayout decks, LVS with Magic and Netgen against the schematics, Magic extraction, the LEF views, originality against the kit's cells, and, as the library grows, the logic, Liberty, timing arcs, benches and planted faults. Run it from the repository root:
+
+    signoff run signoff/afra.toml
+
+Only a last line that reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, the list of what is not built or not met yet. signoff/afra.limits.toml and signoff/pending are copies of the specification's locked files, and `signoff run` compares them with the originals.
+
+## Layout
+
+A cell's layout comes from cells/NAME/NAME.tcl, which you build with
+
+    tclsh tech/build_cell.tcl NAME
+
+The script draws with the procedures of tech/afra_template.tcl, which stop with an error on a device or pin outside the template. Pins are Metal1 shapes that hold a Via1 landing pad on a Metal2 column (x = 0.48k) and a Metal1 track 2 to 6 (y = 0.42t), so that the router reaches every pin from the grid. The schematic cells/NAME/NAME.spice is written by hand and never extracted.
