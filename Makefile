@@ -8,9 +8,9 @@ export OMP_NUM_THREADS := 1
 
 TEMPLATE := tech/afra_template.tcl tech/build_cell.tcl tech/magic_driver.tcl
 
-.PHONY: all cells lef test clean
+.PHONY: all cells lef doc test clean
 
-all: cells lef
+all: cells lef doc
 
 # layouts and LEF abstracts in build/
 cells: $(CELLS:%=build/mag/%.mag)
@@ -23,8 +23,16 @@ build/mag/%.mag: cells/$$*/$$*.tcl $(TEMPLATE)
 lef: cells
 	for cell in $(CELLS); do cp build/lef/$$cell.lef lef/$$cell.lef; done
 
+# size table from the committed LEF views
+doc: lef
+	tclsh study/cells_table.tcl lef doc/cells.md
+
+build/doc/cells.md: cells
+	mkdir -p build/doc
+	tclsh study/cells_table.tcl build/lef $@
+
 # tests, then the sign-off on the fresh build
-test: cells
+test: cells build/doc/cells.md
 	tclsh tests/all.tcl
 	signoff run signoff/afra.toml
 

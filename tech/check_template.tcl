@@ -27,6 +27,15 @@ proc afra_check::slurp {path} {
     return $text
 }
 
+# Cell names listed in the library section of a sign-off configuration
+proc afra_check::library_cells {config} {
+    set text [slurp $config]
+    if {![regexp {\ncells\s*=\s*\[([^\]]*)\]} $text -> list]} {
+        error "afra_check: no cells list in $config"
+    }
+    return [regexp -all -inline {[a-z0-9_]+} $list]
+}
+
 # Read rectangles, labels and properties from a .mag file, in um
 proc afra_check::read_mag {path} {
     set lines [split [slurp $path] \n]

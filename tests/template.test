@@ -7,14 +7,6 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tech check_template.tcl]
 set cases [file join $root tests cases]
 
-proc library_cells {root} {
-    set text [afra_check::slurp [file join $root signoff afra.toml]]
-    if {![regexp {\ncells\s*=\s*\[([^\]]*)\]} $text -> list]} {
-        error "no cells list in signoff/afra.toml"
-    }
-    return [regexp -all -inline {[a-z0-9_]+} $list]
-}
-
 # Write a variant of a case file with one substitution
 proc variant {source from to} {
     set text [afra_check::slurp $source]
@@ -33,7 +25,7 @@ set mag [file join $cases template_cell.mag]
 set lef [file join $cases template_cell.lef]
 
 # measure every built cell
-foreach cell [library_cells $root] {
+foreach cell [afra_check::library_cells [file join $root signoff afra.toml]] {
     test built-$cell "$cell keeps to the template" -body {
         afra_check::problems [file join $root build mag $cell.mag] [file join $root build lef $cell.lef]
     } -result {}

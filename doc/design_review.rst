@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was reviewed once before any cell was drawn, and a second time, by reading the plan and the specification, after the repository was started. Each finding below keeps the case that failed, its severity, the fix that the design now carries, and the test or run that covers it. Where the covering part is not built yet, the row says which part it comes with, and the part's row stays in signoff/pending until it passes.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - With PMOS Activ up to y = 3.25 um, a gate's 0.18 um end cap reached 3.43 um and merged with the gate of the cell flipped across VDD.
+     - blocking
+     - Gates over Activ lie within 0.27 to 1.43 um (NMOS) and 2.05 to 3.09 um (PMOS), GatPoly ends 0.09 um and Activ 0.105 um inside the top and bottom edges, and the template refuses anything else.
+     - tests/template.test (built cells, gate-past-top, gate-past-bottom, activ-past-bottom, activ-past-top), tests/build.test (gate-past-edge), signoff abutment (every pair in every flip); routed DRC comes with the routed static adder.
+   * - DR2
+     - NWell kept 0.31 um back from the side edges left a tapless cell's well floating between taps (NW.b1, LU.a).
+     - serious
+     - NWell and the pSD band run the full cell width; the half-spacing rule covers Activ, GatPoly, Cont and Metal1 only.
+     - tests/template.test (built cells, nwell-short, psd-short, psd-missing), signoff drc (each cell between taps) and abutment.
+   * - DR3
+     - ``tapcell -distance 30`` left rows without taps and devices 30 to 60 um from a tie, and a P+ Activ near a row end failed NW.c.
+     - blocking
+     - ``tapcell -distance 15`` with afra_tap as tap and end cell; afra_tap's ties keep 0.24 um (NW.e) from its sides, which the template's tie procedure enforces.
+     - afra_tap passes signoff drc; the flow test of tie distance and routed DRC come with the routed static adder.
+   * - DR4
+     - A stand-in static adder at the slow corner needed 2.18 ns from DATA to the last register against a 2.0 ns half period.
+     - blocking
+     - A 6 ns period at tt and 10 ns at ss, the kit adder at the same period, and the bench prints the slowest latency.
+     - Comes with the wavefront bench.
+   * - DR5
+     - The skew sweep as sized and eight wavefront runs filled the whole sign-off budget.
+     - blocking
+     - 5 x 5 tables, a one-point pick of the slowest side state, 144 skew cases at tt, one thread per ngspice run.
+     - The closing note of every issue gives ``taskset -c 0,1 bash .ci/run``.
+   * - DR6
+     - Magic's extraction holds wiring capacitance only, so an 8-stage chain integrated 61.8 fC against a hand figure of 7.2 fC.
+     - serious
+     - The hand check loads every stage with 100 fF (Q = N x C x VDD within 15%) and a doubled load must miss the old figure.
+     - Comes with the wavefront bench's charge measurement.
+   * - DR7
+     - RST of afra_th22n_1 falling against A or B rising ends in the same state in either order, so there is no limit to search.
+     - serious
+     - Recovery and removal of RST are measured against the falling edges of A and B with the other input high.
+     - Comes with the Liberty characterisation and signoff arcs.
+   * - DR8
+     - A fault patch to a cell's Tcl left the copied .mag unchanged, so lvs still passed.
+     - serious
+     - Every [[fault]] entry rebuilds its cell with ``tclsh tech/build_cell.tcl NAME`` from relative paths.
+     - signoff faults, hold_contact_removed (fails lvs).
+   * - DR9
+     - Pins at site centres put their Metal2 pad 0.04 um from wires on both neighbouring tracks.
+     - serious
+     - Every signal pin holds a Via1 pad at x = 0.48k, k = 1 to n - 1, on a Metal1 track 2 to 6, and the template refuses a pin without one.
+     - tests/template.test (built cells, pin-off-track, pin-off-column, pin-on-edge), tests/build.test (pin-off-grid); zero route violations come with the routed static adder.
+   * - DR10
+     - A 3x keeper rule at L = 0.13 um needed a 5 um reset stack in semi-static TH34w2.
+     - minor
+     - Long keepers (0.15/1.0 um) or two devices in series, the rule stated at VDD/2, and the skewed corners in the semi-static hysteresis runs.
+     - Comes with the semi-static cells.
+   * - DR11
+     - Two PWL rails overlapping between their vertices read 0.586 V instead of 0.615 V at a 100 ps step.
+     - minor
+     - The skew deck fixes a 5 ps maximum step and states the smallest overlap it resolves.
+     - Comes with the skew sweep.
+   * - DR12
+     - ngspice's fft with its default window read a 1 mA line as 0.68 mA.
+     - minor
+     - Exactly 8 periods resampled to 8192 points with ``specwindow=none``.
+     - Comes with the spectrum measurement of the study.
+   * - DR13
+     - A 0.21 um Via1 pad on track 1 or 7 leaves 0.165 um to a 0.30 um rail.
+     - minor
+     - Pins offer their access points on tracks 2 to 6 only.
+     - tests/template.test (built cells, pin-on-track1).
+   * - DR14
+     - A gap between two cells of a tapless row cuts the row's well, and the fill cells came after the first block.
+     - serious
+     - afra_fill_1 and afra_fill_2 come with the first routed block, and filler_placement fills every gap.
+     - Comes with the fill cells and the routed static adder.
+
+Second review
+-------------
+
+These cases came from reading the plan and the specification. The parts they concern are not built yet, so each rule below belongs to that part's description, and the case is named in the reason of the part's row in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2.1
+     - A semi-static gate whose reset stack cannot overturn its keeper keeps Z high after every input has fallen. The hysteresis bench as planned only checks Z before the last input falls and on sets below threshold from a fresh Z = 0, so it counts no error.
+     - serious
+     - After the last input falls, Z must drop below 10% of VDD within a stated settling time, and Z must be below 10% before each new set is applied. Every miss counts in errors, in every mismatch sample and at every corner.
+     - Comes with the hysteresis benches (static with the Liberty issue, semi-static with those cells).
+   * - R2.2
+     - Only the output registers reset. If RST is released before NULL has rippled through the adder's threshold gates (up to 3.2 ns at ss), a register whose rail is still high sets with KI = 1 and the block emits false DATA.
+     - serious
+     - RST must stay high, with every input at NULL, until NULL has passed the whole adder; the port table states that time at ss, and the wavefront bench adds a reset from DATA with KI = 1.
+     - Comes with the static adder and its wavefront bench.
