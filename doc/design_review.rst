@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any cell was drawn, and a second time, by reading the plan and the specification, after the repository was started. Each finding below keeps the case that failed, its severity, the fix that the design now carries, and the test or run that covers it. Where the covering part is not built yet, the row says which part it comes with, and the part's row stays in signoff/pending until it passes.
+The findings below come from two design reviews of the plan: the first before any cell was drawn, the second from a reading of the plan and the specification after the repository was started. Each finding keeps the case that failed, its severity, the fix that the design now carries, and the test or run that covers it. Where the covering part is not built yet, the row says which part it comes with, and the part's row stays in signoff/pending until it passes.
 
 First review
 ------------
