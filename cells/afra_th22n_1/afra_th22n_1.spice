@@ -11,12 +11,12 @@ XMN5 h1 B nf VSS sg13_lv_nmos w=0.50u l=0.13u
 * reset cuts the set and hold1 paths
 XMN6 nf RSTB VSS VSS sg13_lv_nmos w=0.50u l=0.13u
 * reset, A and B low
-XMP1 X A p1 VDD sg13_lv_pmos w=0.70u l=0.13u
-XMP2 p1 B VDD VDD sg13_lv_pmos w=0.70u l=0.13u
+XMP1 X B p1 VDD sg13_lv_pmos w=0.70u l=0.13u
+XMP2 p1 A VDD VDD sg13_lv_pmos w=0.70u l=0.13u
 * hold0, Z low and either input low
-XMP3 X Z q1 VDD sg13_lv_pmos w=0.70u l=0.13u
-XMP4 q1 A VDD VDD sg13_lv_pmos w=0.70u l=0.13u
-XMP5 q1 B VDD VDD sg13_lv_pmos w=0.70u l=0.13u
+XMP3 q1 Z VDD VDD sg13_lv_pmos w=0.70u l=0.13u
+XMP4 X A q1 VDD sg13_lv_pmos w=0.70u l=0.13u
+XMP5 X B q1 VDD sg13_lv_pmos w=0.70u l=0.13u
 * RST forces the internal node high
 XMP6 X RSTB VDD VDD sg13_lv_pmos w=0.70u l=0.13u
 * RST inverter
