@@ -149,6 +149,12 @@ proc afra::diff {type x1 y1 x2 y2} {
         }
         p {
             check_band PMOS $pband $y1 $y2
+            # pSD grows 0.18 past P+ Activ, so keep it inside the cell
+            # or it notches against a neighbour's band
+            variable width
+            if {$x1 < 0.18 - 0.0005 || $x2 > $width - 0.18 + 0.0005} {
+                refuse "PMOS diffusion from x = $x1 to $x2 comes closer than 0.18 um to a side edge"
+            }
             paint_box pdiff $x1 $y1 $x2 $y2
         }
         default {
