@@ -45,19 +45,31 @@ test pin-off-grid "a pin 0.005 um short of the Via1 pad is refused" -body {
 } -result {1 1 0}
 
 test gate-inside "a gate ending 0.09 um from the top builds" -body {
-    set dir [scratch_project gate_case [file join $cases gate_case.tcl] {@TOP@ 3.27}]
+    set dir [scratch_project gate_case [file join $cases gate_case.tcl] {@TOP@ 3.27 @LEFT@ 0.315}]
     lassign [build_in $dir gate_case] code output
     list $code [file exists [file join $dir build mag gate_case.mag]]
 } -result {0 1}
 
 test gate-past-edge "a gate ending 0.085 um from the top is refused" -body {
-    set dir [scratch_project gate_case [file join $cases gate_case.tcl] {@TOP@ 3.275}]
+    set dir [scratch_project gate_case [file join $cases gate_case.tcl] {@TOP@ 3.275 @LEFT@ 0.315}]
     lassign [build_in $dir gate_case] code output
     list $code [string match "*poly*closer than 0.09 um to the top or bottom edge*" $output] [file exists [file join $dir build mag gate_case.mag]]
 } -result {1 1 0}
 
+test pmos-at-side "PMOS diffusion 0.18 um from the side builds" -body {
+    set dir [scratch_project gate_case [file join $cases gate_case.tcl] {@TOP@ 3.27 @LEFT@ 0.18}]
+    lassign [build_in $dir gate_case] code output
+    list $code [file exists [file join $dir build mag gate_case.mag]]
+} -result {0 1}
+
+test pmos-past-side "PMOS diffusion 0.175 um from the side is refused" -body {
+    set dir [scratch_project gate_case [file join $cases gate_case.tcl] {@TOP@ 3.27 @LEFT@ 0.175}]
+    lassign [build_in $dir gate_case] code output
+    list $code [string match "*PMOS diffusion*closer than 0.18 um to a side edge*" $output]
+} -result {1 1}
+
 test script-missing "a cell with no script fails with a clear error" -body {
-    set dir [scratch_project gate_case [file join $cases gate_case.tcl] {@TOP@ 3.27}]
+    set dir [scratch_project gate_case [file join $cases gate_case.tcl] {@TOP@ 3.27 @LEFT@ 0.315}]
     lassign [build_in $dir afra_nothing_1] code output
     list $code [string match "*no cell script cells/afra_nothing_1/afra_nothing_1.tcl*" $output]
 } -result {1 1}
@@ -69,7 +81,7 @@ test script-garbled "a cell script cut off in the middle fails with a clear erro
 } -result {1 1 0}
 
 test no-magic "a builder with no Magic on the path fails with a clear error" -body {
-    set dir [scratch_project gate_case [file join $cases gate_case.tcl] {@TOP@ 3.27}]
+    set dir [scratch_project gate_case [file join $cases gate_case.tcl] {@TOP@ 3.27 @LEFT@ 0.315}]
     set saved $::env(PATH)
     set ::env(PATH) /nonexistent
     set code [catch {
@@ -86,7 +98,7 @@ test no-magic "a builder with no Magic on the path fails with a clear error" -bo
 } -result {1 1}
 
 test no-arguments "the builder with no cell name prints its usage" -body {
-    set dir [scratch_project gate_case [file join $cases gate_case.tcl] {@TOP@ 3.27}]
+    set dir [scratch_project gate_case [file join $cases gate_case.tcl] {@TOP@ 3.27 @LEFT@ 0.315}]
     lassign [build_in $dir] code output
     list $code [string match "usage:*" $output]
 } -result {1 1}
