@@ -2,8 +2,8 @@
 
 .subckt afra_th23s_1 A B C Z VDD VSS
 * set, AB + C(A + B)
-XMN1 X A n1 VSS sg13_lv_nmos w=0.50u l=0.13u
-XMN2 n1 B VSS VSS sg13_lv_nmos w=0.50u l=0.13u
+XMN1 X B n1 VSS sg13_lv_nmos w=0.50u l=0.13u
+XMN2 n1 A VSS VSS sg13_lv_nmos w=0.50u l=0.13u
 XMN3 X C n2 VSS sg13_lv_nmos w=0.50u l=0.13u
 XMN4 n2 A VSS VSS sg13_lv_nmos w=0.50u l=0.13u
 XMN5 n2 B VSS VSS sg13_lv_nmos w=0.50u l=0.13u
