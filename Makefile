@@ -1,6 +1,6 @@
 # AFRA cell library
 
-CELLS := afra_inv_1 afra_tap afra_th22n_1 afra_th23s_1
+CELLS := afra_inv_1 afra_tap afra_th22n_1 afra_th23s_1 afra_th34w2s_1
 
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk

@@ -14,8 +14,8 @@ namespace eval afra {
     variable pband {2.05 3.09}
 
     # half spacing rules kept from the cell edges
-    variable edge_y {active 0.105 poly 0.09}
-    variable edge_x {active 0.105 poly 0.09 cont 0.09 metal1 0.09}
+    variable edge_y {active 0.105 poly 0.09 metal2 0.105}
+    variable edge_x {active 0.105 poly 0.09 cont 0.09 metal1 0.09 metal2 0.105}
 
     # Via1 landing pad on Metal1, from the kit's technology LEF
     variable pad_x 0.145
@@ -222,6 +222,21 @@ proc afra::dcont {type x y1 y2} {
     m1 $x1 [expr {$y1 - 0.05}] $x2 [expr {$y2 + 0.05}]
 }
 
+# Diffusion contact centred on x with its Metal1 end caps along x
+proc afra::cont_h {type x y1 y2} {
+    set x1 [expr {$x - 0.08}]
+    set x2 [expr {$x + 0.08}]
+    check_order $x1 $y1 $x2 $y2
+    check_edges cont $x1 $y1 $x2 $y2
+    switch -- $type {
+        n {set layer ndiffc}
+        p {set layer pdiffc}
+        default {refuse "contact type must be n or p, not '$type'"}
+    }
+    paint_box $layer $x1 $y1 $x2 $y2
+    m1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+}
+
 # Poly contact centred on (x, y) with its poly pad and a Metal1 bar along x
 proc afra::pcont {x y {bar x}} {
     set x1 [expr {$x - 0.08}]
@@ -242,6 +257,27 @@ proc afra::m1 {x1 y1 x2 y2} {
     check_order $x1 $y1 $x2 $y2
     check_edges metal1 $x1 $y1 $x2 $y2
     paint_box metal1 $x1 $y1 $x2 $y2
+}
+
+# Internal Metal2 strap; Magic's lef write makes it an OBS, and the
+# template test keeps every pin reachable past it
+proc afra::m2 {x1 y1 x2 y2} {
+    check_order $x1 $y1 $x2 $y2
+    check_edges metal2 $x1 $y1 $x2 $y2
+    paint_box metal2 $x1 $y1 $x2 $y2
+}
+
+# Via1 centred on (x, y) with the pads of the kit's Via1_XX, long along
+# x, or of its Via1_YY, long along y
+proc afra::via1 {x y {long x}} {
+    switch -- $long {
+        x {set ax 0.145; set ay 0.105; set bx 0.145; set by 0.10}
+        y {set ax 0.105; set ay 0.145; set bx 0.10; set by 0.145}
+        default {refuse "Via1 pads run along x or y, not '$long'"}
+    }
+    m1 [expr {$x - $ax}] [expr {$y - $ay}] [expr {$x + $ax}] [expr {$y + $ay}]
+    m2 [expr {$x - $bx}] [expr {$y - $by}] [expr {$x + $bx}] [expr {$y + $by}]
+    paint_box via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
 }
 
 # Tie a contact column to a rail with a Metal1 strap

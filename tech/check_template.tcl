@@ -11,6 +11,12 @@ namespace eval afra_check {
     variable pad_y 0.105
     variable pin_tracks {2 3 4 5 6}
     variable eps 0.0005
+    # Metal2 of the kit's Via1_XX pad and of a column's wire,
+    # and M2.b, the Metal2 spacing
+    variable via2_x 0.145
+    variable via2_y 0.10
+    variable wire2_x 0.10
+    variable m2_space 0.21
 
     # Magic types that write GatPoly and Activ
     variable gatpoly {poly polycont nmos pmos}
@@ -95,13 +101,15 @@ proc afra_check::read_mag {path} {
     return [dict create rects $rects bbox $bbox psd $hints]
 }
 
-# Read Metal1 pin rectangles and their use from a LEF macro
+# Read Metal1 pin rectangles and their use from a LEF macro; the
+# Metal2 obstructions come under the name OBS
 proc afra_check::read_lef {path} {
     set text [slurp $path]
     if {![regexp {MACRO\s+(\S+)} $text -> macro]} {
         error "afra_check: $path holds no MACRO"
     }
     set pins [dict create]
+    set obs {}
     set pin ""
     set layer ""
     set number 0
@@ -112,7 +120,22 @@ proc afra_check::read_lef {path} {
             dict set pins $pin [dict create use SIGNAL rects {}]
             continue
         }
+        if {$line eq "OBS"} {
+            set pin OBS
+            continue
+        }
         if {$pin eq ""} continue
+        if {$pin eq "OBS"} {
+            if {$line eq "END"} {
+                set pin ""
+            } elseif {[regexp {^LAYER (\S+) ;$} $line -> layer]} {
+            } elseif {[regexp {^RECT (-?[\d.]+) (-?[\d.]+) (-?[\d.]+) (-?[\d.]+) ;$} $line -> x1 y1 x2 y2]} {
+                if {$layer eq "Metal2"} {lappend obs [list $x1 $y1 $x2 $y2]}
+            } else {
+                error "afra_check: $path:$number: cannot read '$line' in OBS"
+            }
+            continue
+        }
         if {[regexp {^END (\S+)$} $line -> name] && $name eq $pin} {
             set pin ""
             continue
@@ -132,9 +155,43 @@ proc afra_check::read_lef {path} {
         }
     }
     if {$pin ne ""} {
-        error "afra_check: $path: PIN $pin has no END"
+        error "afra_check: $path: $pin has no END"
     }
+    if {[dict exists $pins OBS]} {
+        error "afra_check: $path: a pin named OBS"
+    }
+    dict set pins OBS [dict create use OBS rects $obs]
     return $pins
+}
+
+# Distance between two rectangles, corner to corner where they lie apart
+proc afra_check::distance {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    set dx [expr {max(0.0, $bx1 - $ax2, $ax1 - $bx2)}]
+    set dy [expr {max(0.0, $by1 - $ay2, $ay1 - $by2)}]
+    return [expr {hypot($dx, $dy)}]
+}
+
+# Does every rectangle keep the Metal2 spacing from every obstruction?
+proc afra_check::clear_of {rects obs} {
+    variable m2_space; variable eps
+    foreach r $rects {
+        foreach o $obs {
+            if {[distance $r $o] < $m2_space - $eps} {return 0}
+        }
+    }
+    return 1
+}
+
+# Can the router drop a Via1 at (x, y) and leave along the Metal2
+# column to the top or the bottom edge, clear of the cell's Metal2?
+proc afra_check::reachable {x y obs} {
+    variable height; variable via2_x; variable via2_y; variable wire2_x
+    set pad [list [expr {$x - $via2_x}] [expr {$y - $via2_y}] [expr {$x + $via2_x}] [expr {$y + $via2_y}]]
+    set down [list [expr {$x - $wire2_x}] 0 [expr {$x + $wire2_x}] $y]
+    set up [list [expr {$x - $wire2_x}] $y [expr {$x + $wire2_x}] $height]
+    return [expr {[clear_of [list $pad $down] $obs] || [clear_of [list $pad $up] $obs]}]
 }
 
 # Is the box wholly covered by the union of the rectangles?
@@ -236,19 +293,25 @@ proc afra_check::problems {magpath lefpath} {
         lappend found "pSD does not span x = 0 to [fmt $width]"
     }
 
-    # look for a Via1 access point on every signal pin
+    # look for a Via1 access point on every signal pin that the router
+    # reaches past the cell's own Metal2
+    set obs [dict get $pins OBS rects]
     dict for {name pin} $pins {
         if {[dict get $pin use] ne "SIGNAL"} continue
         set points 0
+        set blocked 0
         for {set k 1} {$k < $sites} {incr k} {
             set x [expr {$k * $site}]
             foreach t $pin_tracks {
                 set y [expr {$t * $pitch}]
                 set pad [list [expr {$x - $pad_x}] [expr {$y - $pad_y}] [expr {$x + $pad_x}] [expr {$y + $pad_y}]]
-                if {[covered $pad [dict get $pin rects]]} {incr points}
+                if {![covered $pad [dict get $pin rects]]} continue
+                if {[reachable $x $y $obs]} {incr points} else {incr blocked}
             }
         }
-        if {!$points} {
+        if {!$points && $blocked} {
+            lappend found "pin $name offers Via1 access points only where the cell's Metal2 blocks the column"
+        } elseif {!$points} {
             lappend found "pin $name offers no Via1 access point on a Metal2 column and Metal1 tracks 2 to 6"
         }
     }

@@ -68,6 +68,30 @@ test pmos-past-side "PMOS diffusion 0.175 um from the side is refused" -body {
     list $code [string match "*PMOS diffusion*closer than 0.18 um to a side edge*" $output]
 } -result {1 1}
 
+test strap-at-side "Metal2 0.105 um from the side builds" -body {
+    set dir [scratch_project strap_case [file join $cases strap_case.tcl] {@LEFT@ 0.105 @LONG@ x}]
+    lassign [build_in $dir strap_case] code output
+    list $code [file exists [file join $dir build mag strap_case.mag]]
+} -result {0 1}
+
+test strap-past-side "Metal2 0.1 um from the side is refused" -body {
+    set dir [scratch_project strap_case [file join $cases strap_case.tcl] {@LEFT@ 0.10 @LONG@ x}]
+    lassign [build_in $dir strap_case] code output
+    list $code [string match "*metal2 from x = 0.10*closer than 0.105 um to a side edge*" $output] [file exists [file join $dir build mag strap_case.mag]]
+} -result {1 1 0}
+
+test via-long-y "a Via1 with its pads along y builds" -body {
+    set dir [scratch_project strap_case [file join $cases strap_case.tcl] {@LEFT@ 0.105 @LONG@ y}]
+    lassign [build_in $dir strap_case] code output
+    list $code [file exists [file join $dir build mag strap_case.mag]]
+} -result {0 1}
+
+test via-long-garbled "a Via1 with pads along z is refused" -body {
+    set dir [scratch_project strap_case [file join $cases strap_case.tcl] {@LEFT@ 0.105 @LONG@ z}]
+    lassign [build_in $dir strap_case] code output
+    list $code [string match "*Via1 pads run along x or y, not 'z'*" $output] [file exists [file join $dir build mag strap_case.mag]]
+} -result {1 1 0}
+
 test script-missing "a cell with no script fails with a clear error" -body {
     set dir [scratch_project gate_case [file join $cases gate_case.tcl] {@TOP@ 3.27 @LEFT@ 0.315}]
     lassign [build_in $dir afra_nothing_1] code output

@@ -96,6 +96,49 @@ test pin-two-rects "a pad covered by two touching rectangles passes" -body {
     afra_check::problems $mag [variant $lef "RECT 0.335 1.500 0.625 1.860 ;" "RECT 0.335 1.500 0.480 1.860 ;\n        RECT 0.480 1.500 0.625 1.860 ;"]
 } -result {}
 
+# Metal2 obstructions against pin A's one access point, whose Via1_XX
+# pad covers x = 0.335 to 0.625 and y = 1.58 to 1.78 on Metal2
+proc with_obs {args} {
+    set rects [join [lmap r $args {format "        RECT %s ;" $r}] \n]
+    return [variant $::lef "END template_cell" "  OBS\n      LAYER Metal2 ;\n$rects\n  END\nEND template_cell"]
+}
+
+test obs-above-at-limit "Metal2 0.21 um above the pad leaves the way down" -body {
+    afra_check::problems $mag [with_obs "0.280 1.990 0.580 2.190"]
+} -result {}
+
+test obs-below-at-limit "Metal2 0.21 um below the pad leaves the way up" -body {
+    afra_check::problems $mag [with_obs "0.280 1.170 0.580 1.370"]
+} -result {}
+
+test obs-above-past "Metal2 0.205 um above the pad fails" -body {
+    afra_check::problems $mag [with_obs "0.280 1.985 0.580 2.185"]
+} -result {{pin A offers Via1 access points only where the cell's Metal2 blocks the column}}
+
+test obs-both-ways "Metal2 above and below the pad, each 0.21 um off, fails" -body {
+    afra_check::problems $mag [with_obs "0.280 1.990 0.580 2.190" "0.280 1.170 0.580 1.370"]
+} -result {{pin A offers Via1 access points only where the cell's Metal2 blocks the column}}
+
+test obs-beside-at-limit "Metal2 0.21 um beside the pad passes" -body {
+    afra_check::problems $mag [with_obs "-0.075 1.000 0.125 3.000"]
+} -result {}
+
+test obs-beside-past "Metal2 0.205 um beside the pad fails" -body {
+    afra_check::problems $mag [with_obs "-0.070 1.000 0.130 3.000"]
+} -result {{pin A offers Via1 access points only where the cell's Metal2 blocks the column}}
+
+test obs-corner "Metal2 0.212 um from the pad's corner leaves the way down" -body {
+    afra_check::problems $mag [with_obs "0.775 1.930 0.975 2.130"]
+} -result {}
+
+test obs-corner-past "Metal2 0.198 um from the pad's corner fails" -body {
+    afra_check::problems $mag [with_obs "0.765 1.920 0.965 2.120"]
+} -result {{pin A offers Via1 access points only where the cell's Metal2 blocks the column}}
+
+test obs-metal1 "an obstruction on Metal1 leaves the Metal2 column free" -body {
+    afra_check::problems $mag [variant $lef "END template_cell" "  OBS\n      LAYER Metal1 ;\n        RECT 0.200 1.990 0.760 2.190 ;\n  END\nEND template_cell"]
+} -result {}
+
 # garbled and missing inputs
 test mag-missing "a missing layout fails with a clear error" -body {
     afra_check::problems [file join $cases no_such_cell.mag] $lef
@@ -112,6 +155,10 @@ test mag-cut "a layout cut short fails with a clear error" -body {
 test lef-garbled "an unreadable pin rectangle fails with a clear error" -body {
     afra_check::problems $mag [variant $lef "RECT 0.815 1.155 1.105 2.205 ;" "RECT 0.815 x 1.105 2.205 ;"]
 } -returnCodes error -match glob -result {*cannot read 'RECT 0.815 x 1.105 2.205 ;'}
+
+test obs-garbled "an unreadable obstruction fails with a clear error" -body {
+    afra_check::problems $mag [with_obs "0.200 x 0.760 2.190"]
+} -returnCodes error -match glob -result {*cannot read 'RECT 0.200 x 0.760 2.190 ;' in OBS}
 
 test lef-missing "a missing LEF fails with a clear error" -body {
     afra_check::problems $mag [file join $cases no_such_cell.lef]

@@ -20,15 +20,17 @@ XMP1 X A p1 VDD sg13_lv_pmos w=0.70u l=0.13u
 XMP2 p1 B p2 VDD sg13_lv_pmos w=0.70u l=0.13u
 XMP3 p2 C p3 VDD sg13_lv_pmos w=0.70u l=0.13u
 XMP4 p3 D VDD VDD sg13_lv_pmos w=0.70u l=0.13u
-* hold0, Z low and the set function false: (A' + B'C'D')(B' + C' + D')
+* hold0, Z low and the set function false, drawn as the mirror of the set
+* network: A'(B' + C' + D') + B'C'D', the same function as
+* (A' + B'C'D')(B' + C' + D')
 XMP5 X Z q1 VDD sg13_lv_pmos w=0.70u l=0.13u
 XMP6 q1 A q2 VDD sg13_lv_pmos w=0.70u l=0.13u
-XMP7 q1 B q4 VDD sg13_lv_pmos w=0.70u l=0.13u
-XMP8 q4 C q5 VDD sg13_lv_pmos w=0.70u l=0.13u
-XMP9 q5 D q2 VDD sg13_lv_pmos w=0.70u l=0.13u
-XMP10 q2 B VDD VDD sg13_lv_pmos w=0.70u l=0.13u
-XMP11 q2 C VDD VDD sg13_lv_pmos w=0.70u l=0.13u
-XMP12 q2 D VDD VDD sg13_lv_pmos w=0.70u l=0.13u
+XMP7 q2 B VDD VDD sg13_lv_pmos w=0.70u l=0.13u
+XMP8 q2 C VDD VDD sg13_lv_pmos w=0.70u l=0.13u
+XMP9 q2 D VDD VDD sg13_lv_pmos w=0.70u l=0.13u
+XMP10 q1 B q3 VDD sg13_lv_pmos w=0.70u l=0.13u
+XMP11 q3 C q4 VDD sg13_lv_pmos w=0.70u l=0.13u
+XMP12 q4 D VDD VDD sg13_lv_pmos w=0.70u l=0.13u
 * output inverter
 XMN13 Z X VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 XMP13 Z X VDD VDD sg13_lv_pmos w=1.04u l=0.13u
