@@ -205,8 +205,9 @@ proc afra::gate {x y1 y2} {
     poly [expr {$x - $gate_l/2}] $y1 [expr {$x + $gate_l/2}] $y2
 }
 
-# Column of diffusion contacts centred on x, with Metal1 end caps
-proc afra::dcont {type x y1 y2} {
+# Column of diffusion contacts centred on x, with Metal1 end caps along
+# y, or along x where a wire must pass just above or below
+proc afra::dcont {type x y1 y2 {caps y}} {
     set x1 [expr {$x - 0.08}]
     set x2 [expr {$x + 0.08}]
     check_order $x1 $y1 $x2 $y2
@@ -218,23 +219,13 @@ proc afra::dcont {type x y1 y2} {
         ntap {set layer nsc}
         default {refuse "contact type must be n, p, ptap or ntap, not '$type'"}
     }
-    paint_box $layer $x1 $y1 $x2 $y2
-    m1 $x1 [expr {$y1 - 0.05}] $x2 [expr {$y2 + 0.05}]
-}
-
-# Diffusion contact centred on x with its Metal1 end caps along x
-proc afra::cont_h {type x y1 y2} {
-    set x1 [expr {$x - 0.08}]
-    set x2 [expr {$x + 0.08}]
-    check_order $x1 $y1 $x2 $y2
-    check_edges cont $x1 $y1 $x2 $y2
-    switch -- $type {
-        n {set layer ndiffc}
-        p {set layer pdiffc}
-        default {refuse "contact type must be n or p, not '$type'"}
+    switch -- $caps {
+        y {set box [list $x1 [expr {$y1 - 0.05}] $x2 [expr {$y2 + 0.05}]]}
+        x {set box [list [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2]}
+        default {refuse "contact end caps run along x or y, not '$caps'"}
     }
     paint_box $layer $x1 $y1 $x2 $y2
-    m1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    m1 {*}$box
 }
 
 # Poly contact centred on (x, y) with its poly pad and a Metal1 bar along x
@@ -288,6 +279,36 @@ proc afra::to_rail {rail x y} {
     } else {
         m1 [expr {$x - 0.08}] $y [expr {$x + 0.08}] $height
     }
+}
+
+# Output inverter of a static gate at the left edge.  Its gate takes X
+# from a contact column at x = 1.35, and Z runs back under that column
+# to the gate of the hold devices at x = 1.605.
+proc afra::static_output {} {
+    diff n 0.18 0.34 0.99 1.08
+    diff p 0.18 2.05 0.99 3.09
+    gate 0.585 0.16 3.27
+
+    # tie the sources to the rails
+    dcont n 0.84 0.41 1.01
+    to_rail VSS 0.84 0.41
+    dcont p 0.84 2.20 2.98
+    to_rail VDD 0.84 2.98
+
+    # strap the drains
+    dcont n 0.33 0.41 1.01
+    dcont p 0.33 2.12 2.98
+    m1 0.25 0.36 0.41 3.03
+
+    # take X under the Z strap
+    poly 0.585 1.255 1.21 1.385
+    pcont 1.21 1.32
+
+    # feed Z back under the X column
+    poly 0.99 1.735 1.605 1.865
+    pcont 0.99 1.80 y
+    m1 0.25 1.72 0.99 1.88
+    pin Z 0.25 1.52 0.625 1.88
 }
 
 # Does a pin rectangle hold a Via1 pad on a Metal2 column and a free track?

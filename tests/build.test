@@ -68,6 +68,18 @@ test pmos-past-side "PMOS diffusion 0.175 um from the side is refused" -body {
     list $code [string match "*PMOS diffusion*closer than 0.18 um to a side edge*" $output]
 } -result {1 1}
 
+test contact-caps-x "a contact with its end caps along x builds" -body {
+    set dir [scratch_project contact_case [file join $cases contact_case.tcl] {@CAPS@ x}]
+    lassign [build_in $dir contact_case] code output
+    list $code [file exists [file join $dir build mag contact_case.mag]]
+} -result {0 1}
+
+test contact-caps-garbled "a contact with end caps along z is refused" -body {
+    set dir [scratch_project contact_case [file join $cases contact_case.tcl] {@CAPS@ z}]
+    lassign [build_in $dir contact_case] code output
+    list $code [string match "*contact end caps run along x or y, not 'z'*" $output] [file exists [file join $dir build mag contact_case.mag]]
+} -result {1 1 0}
+
 test strap-at-side "Metal2 0.105 um from the side builds" -body {
     set dir [scratch_project strap_case [file join $cases strap_case.tcl] {@LEFT@ 0.105 @LONG@ x}]
     lassign [build_in $dir strap_case] code output

@@ -4,11 +4,7 @@ source tech/afra_template.tcl
 
 afra::begin afra_th23s_1 14
 afra::well_labels
-
-# output inverter
-afra::diff n 0.18 0.34 0.99 1.08
-afra::diff p 0.18 2.05 0.99 3.09
-afra::gate 0.585 0.16 3.27
+afra::static_output
 
 # hold1, set and reset strips
 afra::diff n 1.20 0.58 6.50 1.08
@@ -30,12 +26,6 @@ afra::gate 6.095 0.09 2.96
 afra::poly 2.05 0.09 6.16 0.22
 afra::poly 2.56 3.14 5.65 3.27
 
-# tie the inverter sources to the rails
-afra::dcont n 0.84 0.41 1.01
-afra::to_rail VSS 0.84 0.41
-afra::dcont p 0.84 2.20 2.98
-afra::to_rail VDD 0.84 2.98
-
 # tie the NMOS sources to VSS
 foreach x {2.37 3.90 5.84} {
     afra::dcont n $x 0.65 0.81
@@ -47,11 +37,6 @@ foreach x {3.39 4.72} {
     afra::dcont p $x 2.55 2.71
     afra::to_rail VDD $x 2.71
 }
-
-# strap the output Z
-afra::dcont n 0.33 0.41 1.01
-afra::dcont p 0.33 2.12 2.98
-afra::m1 0.25 0.36 0.41 3.03
 
 # hold1 drain contact to X
 afra::dcont n 1.35 0.85 1.01
@@ -86,16 +71,6 @@ afra::m1 1.78 2.87 2.96 3.03
 afra::dcont p 2.37 2.15 2.31
 afra::dcont p 3.90 2.15 2.31
 afra::m1 2.29 2.10 3.98 2.26
-
-# drive the inverter from X, passing under the Z strap
-afra::poly 0.585 1.255 1.21 1.385
-afra::pcont 1.21 1.32
-
-# feed Z back to its gate, passing under the X strap
-afra::poly 0.99 1.735 1.605 1.865
-afra::pcont 0.99 1.80 y
-afra::m1 0.25 1.72 0.99 1.88
-afra::pin Z 0.25 1.52 0.625 1.88
 
 # input A
 afra::pcont 2.115 1.80

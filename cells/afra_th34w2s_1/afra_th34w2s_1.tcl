@@ -4,11 +4,7 @@ source tech/afra_template.tcl
 
 afra::begin afra_th34w2s_1 19
 afra::well_labels
-
-# output inverter
-afra::diff n 0.18 0.34 0.99 1.08
-afra::diff p 0.18 2.05 0.99 3.09
-afra::gate 0.585 0.16 3.27
+afra::static_output
 
 # hold1 and set strips
 afra::diff n 1.200 0.58 4.900 1.08
@@ -39,38 +35,17 @@ afra::poly 3.920 3.14 7.560 3.27
 # join the first two D gates in the channel
 afra::poly 4.430 1.16 5.920 1.29
 
-# tie the inverter sources to the rails
-afra::dcont n 0.84 0.41 1.01
-afra::to_rail VSS 0.84 0.41
-afra::dcont p 0.84 2.20 2.98
-afra::to_rail VDD 0.84 2.98
-
 # tie the NMOS sources to VSS
 foreach x {3.220 4.240 5.600 7.750 8.770} {
-    afra::cont_h n $x 0.67 0.83
+    afra::dcont n $x 0.67 0.83 x
     afra::to_rail VSS $x 0.83
 }
 
 # tie the PMOS sources to VDD
 foreach x {5.600 7.750 8.770} {
-    afra::cont_h p $x 2.49 2.65
+    afra::dcont p $x 2.49 2.65 x
     afra::to_rail VDD $x 2.49
 }
-
-# strap the output Z
-afra::dcont n 0.33 0.41 1.01
-afra::dcont p 0.33 2.12 2.98
-afra::m1 0.25 0.36 0.41 3.03
-
-# drive the inverter from X, passing under the Z strap
-afra::poly 0.585 1.255 1.21 1.385
-afra::pcont 1.21 1.32
-
-# feed Z back to its gate, passing under the X strap
-afra::poly 0.99 1.735 1.605 1.865
-afra::pcont 0.99 1.80 y
-afra::m1 0.25 1.72 0.99 1.88
-afra::pin Z 0.25 1.52 0.625 1.88
 
 # join node X of the Z devices and the inverter gate
 afra::dcont n 1.350 0.67 0.83
@@ -79,29 +54,29 @@ afra::m1 1.270 0.62 1.430 2.490
 afra::m1 1.080 1.240 1.270 1.400
 
 # run X from the reset drain above the PMOS row
-afra::cont_h p 2.710 2.49 2.65
+afra::dcont p 2.710 2.49 2.65 x
 afra::m1 1.270 2.490 2.630 2.650
 afra::m1 2.630 2.490 2.840 2.830
 afra::m1 2.630 2.830 5.030 2.990
 afra::m1 5.030 2.805 5.320 3.015
 
 # bring X from the set drain to the strap above the NMOS row
-afra::cont_h n 6.730 0.67 0.83
+afra::dcont n 6.730 0.67 0.83 x
 afra::m1 6.245 0.670 6.860 0.830
 afra::m1 6.085 0.670 6.245 1.170
 afra::m1 5.095 1.010 6.085 1.170
 afra::m1 5.095 0.895 5.280 1.010
 afra::m1 5.070 0.605 5.280 0.895
 
-# lift X over the A and D bars on Metal2; no route closes on Metal1 alone
+# lift X over the A and D bars on Metal2, since no Metal1 route closes
 afra::via1 5.175 0.750 y
 afra::via1 5.175 2.910 x
 afra::m2 5.075 0.605 5.275 3.010
 
 # join node h1 of hold1
 afra::dcont n 2.710 0.67 0.83
-afra::cont_h n 3.730 0.67 0.83
-afra::cont_h n 4.750 0.67 0.83
+afra::dcont n 3.730 0.67 0.83 x
+afra::dcont n 4.750 0.67 0.83 x
 afra::m1 2.630 0.620 2.790 1.010
 afra::m1 3.600 0.670 3.860 1.010
 afra::m1 2.630 1.010 4.620 1.170
@@ -109,8 +84,8 @@ afra::m1 4.620 0.670 4.880 0.830
 afra::m1 4.620 0.830 4.830 1.170
 
 # join node n1 of the set network
-afra::cont_h n 7.240 0.67 0.83
-afra::cont_h n 8.260 0.67 0.83
+afra::dcont n 7.240 0.67 0.83 x
+afra::dcont n 8.260 0.67 0.83 x
 afra::m1 7.110 0.670 7.370 0.830
 afra::m1 7.160 0.830 7.370 1.010
 afra::m1 7.160 1.010 8.130 1.170
@@ -118,7 +93,7 @@ afra::m1 8.130 0.670 8.390 0.830
 afra::m1 8.130 0.830 8.340 1.170
 
 # join node q1 of hold0 below and above the reset chain
-afra::cont_h p 1.860 2.15 2.31
+afra::dcont p 1.860 2.15 2.31 x
 afra::dcont p 6.730 2.15 2.31
 afra::m1 1.730 2.150 3.140 2.310
 afra::m1 3.140 2.150 3.300 2.490
@@ -129,7 +104,7 @@ afra::m1 6.650 2.100 6.810 2.360
 
 # join node q2 of hold0
 afra::dcont p 7.240 2.15 2.31
-afra::cont_h p 8.260 2.15 2.31
+afra::dcont p 8.260 2.15 2.31 x
 afra::m1 7.160 2.100 7.320 2.360
 afra::m1 7.320 2.150 8.390 2.310
 
