@@ -129,4 +129,4 @@ This case came up while afra_th34w2s_1 was drawn. It changes the template, which
      - Node X joins drains in both strips, and in the shared-column gate orders that were tried the input bars in the channel cut its way from the set drain to the inverter. A lane model of the template (eight Metal1 levels, contacts and poly contacts on fixed levels, straight gate columns, GatPoly straps above and below the rows) proved 1,060 of 1,078 arrangements (gate orders with their diffusion breaks and spacing, 16 to 22 sites) unroutable on Metal1 and GatPoly, left 18 undecided at their time limit, and found a route for none. The model is a search outside the project, not a proof about every possible geometry.
      - serious
      - A vertical Metal2 strap, 0.2 um wide and 2.4 um long, lifts X over the channel at x = 5.175 um, between the Metal2 columns at x = 4.80 and 5.28 um, which it closes over the cell's height. The architecture allows one such strap. Magic writes it into the LEF as an OBS. A signal pin counts as reachable only where its Via1 pad, and the column from the pad to the top or bottom edge, keep M2.b (0.21 um) from every Metal2 obstruction.
-     - tests/template.test (built cells, obs-above-at-limit, obs-below-at-limit, obs-above-past, obs-both-ways, obs-beside-at-limit, obs-beside-past, obs-corner, obs-corner-past, obs-garbled), signoff drc, lvs and lef; zero route violations come with the routed static adder.
+     - tests/template.test (built cells, obs-above-at-limit, obs-below-at-limit, obs-above-past, obs-both-ways, obs-beside-at-limit, obs-beside-past, obs-corner, obs-corner-past, obs-garbled, obs-unknown-line, obs-cut), signoff drc, lvs and lef; zero route violations come with the routed static adder.

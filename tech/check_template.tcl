@@ -101,8 +101,8 @@ proc afra_check::read_mag {path} {
     return [dict create rects $rects bbox $bbox psd $hints]
 }
 
-# Read Metal1 pin rectangles and their use from a LEF macro; the
-# Metal2 obstructions come under the name OBS
+# Read a LEF macro: Metal1 pin rectangles with each pin's use, and the
+# Metal2 rectangles of its obstructions
 proc afra_check::read_lef {path} {
     set text [slurp $path]
     if {![regexp {MACRO\s+(\S+)} $text -> macro]} {
@@ -110,58 +110,61 @@ proc afra_check::read_lef {path} {
     }
     set pins [dict create]
     set obs {}
-    set pin ""
+    set section ""
     set layer ""
     set number 0
     foreach line [split $text \n] {
         incr number
         set line [string trim $line]
+        if {$line eq ""} continue
         if {[regexp {^PIN (\S+)$} $line -> pin]} {
+            set section pin
             dict set pins $pin [dict create use SIGNAL rects {}]
             continue
         }
         if {$line eq "OBS"} {
-            set pin OBS
+            set section obs
             continue
         }
-        if {$pin eq ""} continue
-        if {$pin eq "OBS"} {
-            if {$line eq "END"} {
-                set pin ""
-            } elseif {[regexp {^LAYER (\S+) ;$} $line -> layer]} {
-            } elseif {[regexp {^RECT (-?[\d.]+) (-?[\d.]+) (-?[\d.]+) (-?[\d.]+) ;$} $line -> x1 y1 x2 y2]} {
-                if {$layer eq "Metal2"} {lappend obs [list $x1 $y1 $x2 $y2]}
-            } else {
-                error "afra_check: $path:$number: cannot read '$line' in OBS"
-            }
+        if {$section eq ""} continue
+
+        # close the section
+        if {$section eq "pin" && [regexp {^END (\S+)$} $line -> name] && $name eq $pin} {
+            set section ""
             continue
         }
-        if {[regexp {^END (\S+)$} $line -> name] && $name eq $pin} {
-            set pin ""
+        if {$section eq "obs" && $line eq "END"} {
+            set section ""
             continue
         }
-        if {[regexp {^USE (\S+) ;$} $line -> use]} {
-            dict set pins $pin use $use
-            continue
-        }
+
         if {[regexp {^LAYER (\S+) ;$} $line -> layer]} continue
         if {[regexp {^RECT } $line]} {
             if {![regexp {^RECT (-?[\d.]+) (-?[\d.]+) (-?[\d.]+) (-?[\d.]+) ;$} $line -> x1 y1 x2 y2]} {
                 error "afra_check: $path:$number: cannot read '$line'"
             }
-            if {$layer eq "Metal1"} {
+            if {$section eq "pin" && $layer eq "Metal1"} {
                 dict with pins $pin {lappend rects [list $x1 $y1 $x2 $y2]}
+            } elseif {$section eq "obs" && $layer eq "Metal2"} {
+                lappend obs [list $x1 $y1 $x2 $y2]
             }
+            continue
+        }
+        if {$section eq "pin" && [regexp {^USE (\S+) ;$} $line -> use]} {
+            dict set pins $pin use $use
+            continue
+        }
+        if {$section eq "obs"} {
+            error "afra_check: $path:$number: cannot read '$line' in OBS"
         }
     }
-    if {$pin ne ""} {
-        error "afra_check: $path: $pin has no END"
+    if {$section eq "pin"} {
+        error "afra_check: $path: PIN $pin has no END"
     }
-    if {[dict exists $pins OBS]} {
-        error "afra_check: $path: a pin named OBS"
+    if {$section eq "obs"} {
+        error "afra_check: $path: OBS has no END"
     }
-    dict set pins OBS [dict create use OBS rects $obs]
-    return $pins
+    return [dict create pins $pins obs $obs]
 }
 
 # Distance between two rectangles, corner to corner where they lie apart
@@ -251,7 +254,8 @@ proc afra_check::problems {magpath lefpath} {
     variable pad_x; variable pad_y; variable pin_tracks
 
     set mag [read_mag $magpath]
-    set pins [read_lef $lefpath]
+    set lef [read_lef $lefpath]
+    set pins [dict get $lef pins]
     set found {}
 
     # check the outline
@@ -295,7 +299,7 @@ proc afra_check::problems {magpath lefpath} {
 
     # look for a Via1 access point on every signal pin that the router
     # reaches past the cell's own Metal2
-    set obs [dict get $pins OBS rects]
+    set obs [dict get $lef obs]
     dict for {name pin} $pins {
         if {[dict get $pin use] ne "SIGNAL"} continue
         set points 0

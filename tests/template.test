@@ -158,7 +158,15 @@ test lef-garbled "an unreadable pin rectangle fails with a clear error" -body {
 
 test obs-garbled "an unreadable obstruction fails with a clear error" -body {
     afra_check::problems $mag [with_obs "0.200 x 0.760 2.190"]
-} -returnCodes error -match glob -result {*cannot read 'RECT 0.200 x 0.760 2.190 ;' in OBS}
+} -returnCodes error -match glob -result {*cannot read 'RECT 0.200 x 0.760 2.190 ;'}
+
+test obs-unknown-line "an unknown line among the obstructions fails with a clear error" -body {
+    afra_check::problems $mag [variant $lef "END template_cell" "  OBS\n      LAYER Metal2 ;\n        POLYGON 0 0 1 1 ;\n  END\nEND template_cell"]
+} -returnCodes error -match glob -result {*cannot read 'POLYGON 0 0 1 1 ;' in OBS}
+
+test obs-cut "obstructions cut off before their END fail with a clear error" -body {
+    afra_check::problems $mag [variant $lef "END template_cell\nEND LIBRARY" "  OBS\n      LAYER Metal2 ;\n        RECT 0.280 1.990 0.580 2.190 ;"]
+} -returnCodes error -match glob -result {*OBS has no END}
 
 test lef-missing "a missing LEF fails with a clear error" -body {
     afra_check::problems $mag [file join $cases no_such_cell.lef]

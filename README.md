@@ -39,4 +39,4 @@ A cell's layout comes from cells/NAME/NAME.tcl, which you build with
 
 The script draws with the procedures of tech/afra_template.tcl, which stop with an error on a device or pin outside the template. Pins are Metal1 shapes that hold a Via1 landing pad on a Metal2 column (x = 0.48k) and a Metal1 track 2 to 6 (y = 0.42t), so that the router reaches every pin from the grid. The schematic cells/NAME/NAME.spice is written by hand and never extracted.
 
-Internal wiring is Metal1 and GatPoly, so that the Metal2 columns stay free for the router. The one exception is afra_th34w2s_1, whose node X crosses the channel on a vertical Metal2 strap at x = 5.175 um, because no gate order closed on Metal1 alone. The strap lies between the Metal2 columns at x = 4.80 and 5.28 um and closes both of them from y = 0.6 to 3.0 um. Its LEF gives the strap as an obstruction, and tests/template.test requires every signal pin to keep an access point whose Via1 pad, and the column from it to the top or bottom edge, stay 0.21 um clear of any Metal2 in the cell.
+Internal wiring is Metal1 and GatPoly, so that the Metal2 columns stay free for the router. The one exception is afra_th34w2s_1, whose node X crosses the channel on a vertical Metal2 strap at x = 5.175 um, because no gate order closed on Metal1 alone. The strap lies between the Metal2 columns at x = 4.80 and 5.28 um and closes both of them from y = 0.6 to 3.0 um. Its LEF gives the strap as an obstruction, and tests/template.test checks that every signal pin stays reachable past it (doc/design_review.rst, L1).
