@@ -39,7 +39,7 @@ First review
      - The skew sweep as sized and eight wavefront runs filled the whole sign-off budget.
      - blocking
      - 5 x 5 tables, a one-point pick of the slowest side state, 144 skew cases at tt, one thread per ngspice run.
-     - The closing note of every issue gives ``taskset -c 0,1 bash .ci/run``.
+     - The closing note of every issue gives ``taskset -c 0,1 bash .ci/run``. The characterisation runs both corners in one process with at most ``nproc`` ngspice runs at once (tests/char.test, char-missing-netlist and the runs of ``make test``).
    * - DR6
      - Magic's extraction holds wiring capacitance only, so an 8-stage chain integrated 61.8 fC against a hand figure of 7.2 fC.
      - serious
@@ -49,7 +49,7 @@ First review
      - RST of afra_th22n_1 falling against A or B rising ends in the same state in either order, so there is no limit to search.
      - serious
      - Recovery and removal of RST are measured against the falling edges of A and B with the other input high.
-     - Comes with the Liberty characterisation and signoff arcs.
+     - signoff arcs (recovery and removal of afra_th22n_1 at tt and ss), tests/char.test (search-recovery-inside, search-removal-inside, search-limit-near-end, search-limit-outside, search-never-works).
    * - DR8
      - A fault patch to a cell's Tcl left the copied .mag unchanged, so lvs still passed.
      - serious
@@ -130,3 +130,33 @@ This case came up while afra_th34w2s_1 was drawn. It changes the template, which
      - serious
      - A vertical Metal2 strap, 0.2 um wide and 2.4 um long, lifts X over the channel at x = 5.175 um, between the Metal2 columns at x = 4.80 and 5.28 um, which it closes over the cell's height. The architecture allows one such strap. Magic writes it into the LEF as an OBS. A signal pin counts as reachable only where its Via1 pad, and the column from the pad to the top or bottom edge, keep M2.b (0.21 um) from every Metal2 obstruction.
      - tests/template.test (built cells, obs-above-at-limit, obs-below-at-limit, obs-above-past, obs-both-ways, obs-beside-at-limit, obs-beside-past, obs-corner, obs-corner-past, obs-garbled, obs-unknown-line, obs-cut), signoff drc, lvs and lef; zero route violations come with the routed static adder.
+
+Characterisation
+----------------
+
+These cases came up while the Liberty views were built. They fix how the characteriser measures, and neither changes a cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - signoff arcs takes the slowest side state of an arc separately for its delay and for its output slew. In afra_th23s_1 the side state with the longest rising delay of A (B low, C high) is not the one with the longest rising slew (B high, C low), so a slew table swept only at the delay's side state can sit below the simulated slew.
+     - minor
+     - The one-point run at 96.6 ps and 23.4 fF picks both. Where the slowest slew is more than 1% longer than the slew at the delay's side state, the sweep runs that edge a second time at the slew's side state and the slew table comes from there.
+     - tests/char.test (pick-first-slower, pick-second-slower, pick-slew-apart, pick-slew-close), signoff arcs.
+   * - C2
+     - The recovery of RST in afra_th22n_1 is positive and grows with the slew of the falling input, and its removal is negative. lib/afra_tt_1p20V_25C.lib, as ``make lib`` wrote it for this change, gives a recovery of 157 ps with both edges at 18.6 ps, 384 ps with A at 329.4 ps and 2.15 ns with A at 2507 ps, and removals against A of -117 to -715 ps. The hold0 PMOS gated by A starts to conduct once A is a threshold below VDD, ahead of A's 50% point, which would explain the sign; that reading was not simulated apart. A search centred on a small positive limit would miss these values.
+     - minor
+     - The searches run over 4 ns either side of the 50% point of A or B and stop with an error where the limit lies outside. The tables are 3 x 3 (slews 18.6, 329.4 and 2507 ps) to fit the characterisation budget, and a 1 fF load is used.
+     - signoff arcs (each constraint works at its value and is disturbed 30% short of it), tests/char.test (search-limit-near-end, search-limit-outside, search-never-works).
+   * - C3
+     - At 300 fF and the slow corner Z is still settling when a measured step ends, so taking CV\ :sup:`2` off the supply's energy counts the load's missing charge as negative cell energy.
+     - minor
+     - The energy takes off VDD times the charge that the load holds at the end of the step, and the step must leave Z within 2% of its rail.
+     - tests/char.test (end-inside, end-past, end-past-falling), signoff arcs (energy at 18.6 ps and 1 fF).

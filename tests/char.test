@@ -1,0 +1,346 @@
+# Characteriser and Liberty writer tests
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root char characterise.tcl]
+source [file join $root char liberty.tcl]
+set cases [file join $root tests cases]
+
+# Keep scratch files out of the work tree
+configure {*}$argv
+close [file tempfile scratch afra_char]
+file delete $scratch
+file mkdir $scratch
+configure -tmpdir $scratch
+
+set afra_char::corner [afra_setup::corner tt]
+
+proc spit {path text} {
+    file mkdir [file dirname $path]
+    set out [open $path w]
+    puts -nonewline $out $text
+    close $out
+}
+
+# Scratch project with the characteriser and, if asked, a netlist
+proc char_project {with_netlist} {
+    global root cases
+    set dir [makeDirectory project.[incr ::projects]]
+    file copy [file join $root char] $dir
+    file mkdir [file join $dir signoff] [file join $dir build lef]
+    file copy [file join $root signoff afra.limits.toml] [file join $dir signoff]
+    file copy [file join $root lef afra_inv_1.lef] [file join $dir build lef]
+    if {$with_netlist} {
+        file mkdir [file join $dir build extracted]
+        file copy [file join $cases char_inv.spice] [file join $dir build extracted afra_inv_1.spice]
+    }
+    return $dir
+}
+set projects 0
+
+# Stand-in ngspice that prints what a test asks for
+proc fake_ngspice {dir mode} {
+    set bin [file join $dir bin]
+    spit [file join $bin ngspice] [string map [list @MODE@ $mode] {#!/bin/sh
+case "@MODE@" in
+    garbled) echo "afra value s1_power 1.2.3e-11" ;;
+    silent) echo "no values here" ;;
+    error) echo "fatal error in ngspice"; exit 1 ;;
+esac
+}]
+    file attributes [file join $bin ngspice] -permissions 0755
+    return $bin
+}
+
+proc characterise_in {dir {bin ""}} {
+    set saved $::env(PATH)
+    if {$bin ne ""} {
+        set ::env(PATH) "$bin:$saved"
+    }
+    set code [catch {exec tclsh [file join $dir char characterise.tcl] [file join $dir out] tt -cells afra_inv_1 2>@1} output]
+    set ::env(PATH) $saved
+    puts "  characterised in [file tail $dir]: exit [expr {$code ? 1 : 0}]"
+    return [list $code $output [file exists [file join $dir out tt afra_inv_1.dict]]]
+}
+
+# Values of a one-point run of two side states
+proc pick_values {first_delay first_slew second_delay second_slew} {
+    return [dict create \
+        rise_1_setup_level 0.0 rise_1_delay $first_delay rise_1_slew $first_slew \
+        rise_2_setup_level 0.0 rise_2_delay $second_delay rise_2_slew $second_slew \
+        fall_1_setup_level 1.2 fall_1_delay 100e-12 fall_1_slew 50e-12]
+}
+set pick_candidates {
+    {rise rise_1 {B 1 C 0} 0}
+    {rise rise_2 {B 0 C 1} 0}
+    {fall fall_1 {B 0 C 0} 1}
+}
+
+proc rise_sides {edges} {
+    set sides {}
+    foreach edge $edges {
+        if {[dict get $edge input_edge] eq "rise"} {
+            lappend sides [list [dict get $edge side] [dict get $edge purposes]]
+        }
+    }
+    return $sides
+}
+
+# Inputs that fail
+test char-missing-netlist "a cell without its extracted netlist stops with a clear error" -body {
+    set dir [char_project 0]
+    lassign [characterise_in $dir] code output written
+    list $code [string match "*no extracted netlist*run signoff extract first*" $output] $written
+} -result {1 1 0}
+
+test char-garbled-output "a garbled ngspice value stops the run and writes no results" -body {
+    set dir [char_project 1]
+    lassign [characterise_in $dir [fake_ngspice $dir garbled]] code output written
+    list $code [string match "*no number for s1_power*" $output] $written
+} -result {1 1 0}
+
+test char-silent-output "an ngspice run that prints no values stops the run" -body {
+    set dir [char_project 1]
+    lassign [characterise_in $dir [fake_ngspice $dir silent]] code output written
+    list $code [string match "*ngspice gave no value for*" $output] $written
+} -result {1 1 0}
+
+test char-ngspice-error "an ngspice run that exits with an error stops the run" -body {
+    set dir [char_project 1]
+    lassign [characterise_in $dir [fake_ngspice $dir error]] code output written
+    list $code [string match "*ngspice stopped with an error*" $output] $written
+} -result {1 1 0}
+
+test char-measure-out-of-range "a measure that ngspice could not take, past the step's end, is refused" -body {
+    set log [makeFile "afra value p0_rise_d_delay 1.5e-11\nafra value p0_rise_d_slew \n" out_of_range.log]
+    list [catch {afra_deck::read_values $log {p0_rise_d_delay p0_rise_d_slew}} message] \
+        [string match "*no number for p0_rise_d_slew*" $message]
+} -result {1 1}
+
+# Side-state picker
+test pick-second-slower "the side state with the longer delay is swept, second of two" -body {
+    rise_sides [afra_char::pick_edges $pick_candidates [pick_values 100e-12 50e-12 120e-12 50e-12]]
+} -result {{{B 0 C 1} {delay slew energy}}}
+
+test pick-first-slower "the side state with the longer delay is swept, first of two" -body {
+    rise_sides [afra_char::pick_edges $pick_candidates [pick_values 120e-12 50e-12 100e-12 50e-12]]
+} -result {{{B 1 C 0} {delay slew energy}}}
+
+test pick-slew-apart "a slew 1.2% longer in the other side state is swept there too" -body {
+    rise_sides [afra_char::pick_edges $pick_candidates [pick_values 120e-12 50e-12 100e-12 50.6e-12]]
+} -result {{{B 1 C 0} {delay energy}} {{B 0 C 1} slew}}
+
+test pick-slew-close "a slew 0.8% longer in the other side state is not swept apart" -body {
+    rise_sides [afra_char::pick_edges $pick_candidates [pick_values 120e-12 50e-12 100e-12 50.4e-12]]
+} -result {{{B 1 C 0} {delay slew energy}}}
+
+test pick-setup-wrong "a side state where Z is not at its rail before the edge is refused" -body {
+    set values [pick_values 120e-12 50e-12 100e-12 50e-12]
+    dict set values rise_2_setup_level 0.121
+    list [catch {afra_char::pick_edges $pick_candidates $values} message] \
+        [string match "*rise_2: Z is at 0.121 V before its edge*" $message]
+} -result {1 1}
+
+test pick-setup-inside "Z 0.119 V off its rail before the edge is taken" -body {
+    set values [pick_values 120e-12 50e-12 100e-12 50e-12]
+    dict set values rise_2_setup_level 0.119
+    llength [afra_char::pick_edges $pick_candidates $values]
+} -result 2
+
+# Settling at the end of an edge's step
+test end-inside "Z 1.9% short of VDD at the end of its step is taken" -body {
+    afra_char::check_end [dict create e_end [expr {1.2 * 0.981}]] e 0
+} -result [expr {1.2 * 0.981}]
+
+test end-past "Z 2.1% short of VDD at the end of its step is refused" -body {
+    list [catch {afra_char::check_end [dict create e_end [expr {1.2 * 0.979}]] e 0} message] \
+        [string match "*not within 2% of its rail*" $message]
+} -result {1 1}
+
+test end-past-falling "Z 2.1% above VSS at the end of a falling step is refused" -body {
+    catch {afra_char::check_end [dict create e_end [expr {1.2 * 0.021}]] e 1}
+} -result 1
+
+# Recovery and removal search
+proc mock_search {low high side limit} {
+    set search [afra_search::start $low $high $side]
+    set rounds 0
+    while {![afra_search::done $search 1e-12]} {
+        set outcomes {}
+        foreach offset [afra_search::trials $search] {
+            lappend outcomes [expr {$side eq "below" ? $offset <= $limit : $offset >= $limit}]
+        }
+        set search [afra_search::update $search $outcomes]
+        if {[incr rounds] > 40} {
+            error "the search did not close"
+        }
+    }
+    return [afra_search::limit $search]
+}
+
+test search-recovery-inside "a recovery limit inside the range is found on its working side" -body {
+    set found [mock_search -4e-9 4e-9 below 383.8e-12]
+    list [expr {$found <= 383.8e-12}] [expr {$found > 382.8e-12}]
+} -result {1 1}
+
+test search-removal-inside "a removal limit inside the range is found on its working side" -body {
+    set found [mock_search -4e-9 4e-9 above -219.7e-12]
+    list [expr {$found >= -219.7e-12}] [expr {$found < -218.7e-12}]
+} -result {1 1}
+
+set range $afra_char::search_range
+
+test search-limit-near-end "a limit 1 ps inside the characteriser's range is found" -body {
+    set found [mock_search -$range $range below [expr {$range - 1e-12}]]
+    expr {$found <= $range - 1e-12 && $found > $range - 2e-12}
+} -result 1
+
+test search-limit-outside "a cell that works 1 ps past the characteriser's range has no limit there, and the search says so" -body {
+    list [catch {mock_search -$range $range below [expr {$range + 1e-12}]} message] \
+        [string match "*no limit inside the search range*" $message]
+} -result {1 1}
+
+test search-never-works "a cell that never works inside the range has no limit, and the search says so" -body {
+    catch {mock_search -$range $range above [expr {$range + 1e-12}]}
+} -result 1
+
+# Judging one race
+proc race_values {cross low end high} {
+    return [dict create r_cross $cross r_low $low r_end $end r_high $high]
+}
+
+test race-pushout-inside "a release pushed out by 0.4% works" -body {
+    afra_char::race_works recovery [race_values [expr {1e-9 + 200e-12 * 1.004}] 1.2 1.2 1.2] r 1e-9 200e-12 1.2
+} -result 1
+
+test race-pushout-past "a release pushed out by 0.6% fails" -body {
+    afra_char::race_works recovery [race_values [expr {1e-9 + 200e-12 * 1.006}] 1.2 1.2 1.2] r 1e-9 200e-12 1.2
+} -result 0
+
+test race-dip "a release that dips below 90% of VDD after settling fails" -body {
+    afra_char::race_works recovery [race_values 1.1e-9 1.07 1.2 1.2] r 1e-9 200e-12 1.2
+} -result 0
+
+test race-glitch-inside "a removal whose glitch peaks at 4.9% of VDD works" -body {
+    afra_char::race_works removal [race_values -1 0 0 [expr {1.2 * 0.049}]] r 1e-9 200e-12 1.2
+} -result 1
+
+test race-glitch-past "a removal whose glitch peaks at 5.1% of VDD fails" -body {
+    afra_char::race_works removal [race_values -1 0 0 [expr {1.2 * 0.051}]] r 1e-9 200e-12 1.2
+} -result 0
+
+# Liberty writer
+proc results_for {cell} {
+    set table {{0.01 0.02 0.03 0.04 0.05} {0.02 0.03 0.04 0.05 0.06} {0.03 0.04 0.05 0.06 0.07} {0.04 0.05 0.06 0.07 0.08} {0.05 0.06 0.07 0.08 0.09}}
+    set results [dict create area 10.0 arcs {} leakage {} capacitance {} constraints {}]
+    if {[afra_model::get $cell kind] eq "physical"} {
+        return $results
+    }
+    foreach pin [afra_model::pins $cell] {
+        dict set results capacitance $pin {rise 0.002 fall 0.004}
+        foreach edge {rise fall} {
+            set sense [expr {[afra_model::get $cell kind] eq "inverter" ? "negative_unate" : "positive_unate"}]
+            dict lappend results arcs [dict create related $pin type combinational sense $sense \
+                output_edge $edge delay $table slew $table energy $table]
+        }
+    }
+    set value 10
+    foreach state [afra_model::states $cell] {
+        dict lappend results leakage [dict create state $state value [incr value 10]]
+    }
+    return $results
+}
+
+proc results_dir {{change {}}} {
+    set dir [makeDirectory results.[incr ::projects]]
+    foreach cell [afra_model::names] {
+        set results [results_for $cell]
+        if {[dict exists $change $cell]} {
+            set results [{*}[dict get $change $cell] $results]
+        }
+        spit [file join $dir $cell.dict] $results
+    }
+    return $dir
+}
+
+proc write_lib {dir} {
+    set path [file join $dir out.lib]
+    set code [catch {afra_liberty::write $afra_char::corner $dir $path} message]
+    puts "  wrote a library from [file tail $dir]: exit $code"
+    return [list $code $message [file exists $path] [file exists $path.tmp]]
+}
+
+test liberty-written "results of every cell give a library with the merged statetable" -body {
+    set dir [results_dir]
+    lassign [write_lib $dir] code message exists
+    set in [open [file join $dir out.lib] r]
+    set text [read $in]
+    close $in
+    list $code $exists [regexp {statetable \("A B C", "IQ"\)} $text] \
+        [string match {*- H H : - : H*} $text] [regexp {cell_leakage_power : 65;} $text]
+} -result {0 1 1 1 1}
+
+test liberty-missing-results "a cell without results stops the writer and leaves no file" -body {
+    set dir [results_dir]
+    file delete [file join $dir afra_th23s_1.dict]
+    lassign [write_lib $dir] code message exists partial
+    list $code [string match "*no characterisation results for afra_th23s_1*" $message] $exists $partial
+} -result {1 1 0 0}
+
+proc short_row {results} {
+    set arcs [dict get $results arcs]
+    set arc [lindex $arcs 0]
+    dict set arc delay [lreplace [dict get $arc delay] 2 2 {0.1 0.2 0.3 0.4}]
+    dict set results arcs [lreplace $arcs 0 0 $arc]
+    return $results
+}
+
+test liberty-short-row "a table row one value short stops the writer" -body {
+    set dir [results_dir [dict create afra_th34w2s_1 short_row]]
+    lassign [write_lib $dir] code message exists partial
+    list $code [string match "*afra_th34w2s_1: table cell_rise has a row of 4 values for 5 index points*" $message] $exists $partial
+} -result {1 1 0 0}
+
+proc garbled_leakage {results} {
+    dict set results leakage [list [dict create state {A 0 Z 1} value 4O]]
+    return $results
+}
+
+test liberty-garbled-number "a value that is not a number stops the writer" -body {
+    set dir [results_dir [dict create afra_inv_1 garbled_leakage]]
+    lassign [write_lib $dir] code message exists
+    list $code [string match "*not a number in the results: '4O'*" $message] $exists
+} -result {1 1 0}
+
+test liberty-garbled-file "a results file that is not a dictionary stops the writer" -body {
+    set dir [results_dir]
+    spit [file join $dir afra_tap.dict] "area \{10.0"
+    lassign [write_lib $dir] code message exists
+    list $code [string match "*afra_tap.dict is not a results dictionary*" $message] $exists
+} -result {1 1 0}
+
+# Committed library against a separate deck
+proc table_entry {text cell related group} {
+    set start [string first "cell ($cell)" $text]
+    set at [string first "related_pin : \"$related\";" $text $start]
+    set at [string first "$group (" $text $at]
+    regexp -start $at {values \( \\\s*"([^,"]+)} $text -> first
+    return $first
+}
+
+test reference-inverter "afra_inv_1 at tt lies within 5% of the separate deck's 19.9 ps rise, 17.7 ps fall and 36 pW with A low" -body {
+    set in [open [file join $root lib afra_tt_1p20V_25C.lib] r]
+    set text [read $in]
+    close $in
+    set rise [expr {[table_entry $text afra_inv_1 A cell_rise] * 1e3}]
+    set fall [expr {[table_entry $text afra_inv_1 A cell_fall] * 1e3}]
+    regexp {value : ([\d.]+);\s*when : "!A&Z";} [string range $text [string first "cell (afra_inv_1)" $text] end] -> leakage
+    puts "  afra_inv_1 at 18.6 ps and 1 fF: rise $rise ps, fall $fall ps; leakage with A low $leakage pW"
+    list [expr {abs($rise / 19.9 - 1) < 0.05}] [expr {abs($fall / 17.7 - 1) < 0.05}] \
+        [expr {abs($leakage / 36.0 - 1) < 0.05}]
+} -result {1 1 1}
+
+cleanupTests
+file delete -force $scratch

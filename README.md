@@ -18,10 +18,10 @@ Every cell also has the supply ports VDD and VSS. doc/cells.md gives each cell's
 
 You need the IHP SG13G2 kit under `$PDK_ROOT` (the default is /opt/pdk), Magic 8.3, Netgen, KLayout, ngspice and tclsh on your path. Two commands build and check the library:
 
-    make         # draws every cell and writes its layout and LEF views
+    make         # draws and characterises every cell and writes its views
     make test    # runs the tests and the sign-off
 
-`make` writes the layouts to build/mag/ and copies the LEF abstracts that Magic writes into lef/, where they are committed. `make test` builds the layouts again, runs the tcltest suites in tests/ (their last line reads `N passed, N failed`) and then the sign-off.
+`make` writes the layouts to build/mag/, characterises the cells, and copies the LEF abstracts into lef/, the Liberty files into lib/ and the Verilog models into cells/NAME/NAME.v, where they are committed. `make lef`, `make lib` and `make verilog` refresh one kind of view. `make test` builds the layouts, the netlists and the characterisation again from scratch in build/, runs the tcltest suites in tests/ (their last line reads `N passed, N failed`) and then the sign-off, which holds every committed view equal to the one just built.
 
 ## Sign-off
 
@@ -30,6 +30,23 @@ The project needs the machine's sign-off command, `signoff`, which judges what t
     signoff run signoff/afra.toml
 
 Only a last line that reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, the list of what is not built or not met yet. signoff/afra.limits.toml and signoff/pending are copies of the specification's locked files, and `signoff run` compares them with the originals.
+
+## Liberty and Verilog
+
+lib/afra_tt_1p20V_25C.lib and lib/afra_ss_1p08V_125C.lib hold the timing and power views at the two corners of the specification (mos_tt at 1.20 V and 25 C, mos_ss at 1.08 V and 125 C). They are written by char/liberty.tcl from a characterisation that char/characterise.tcl runs with ngspice on the netlists that `signoff extract` writes to build/extracted/, one ngspice thread per run and at most `nproc` runs at once.
+
+| Item | Value |
+|---|---|
+| Delay and slew tables | 5 x 5, input slew 18.6, 96.6, 329.4, 1263 and 2507 ps by load 1, 23.4, 64.8, 180 and 300 fF |
+| Thresholds | delay at 50%, slew from 20 to 80%, straight input ramps |
+| Side state of an arc | the slowest that the statetable allows, picked by a run at 96.6 ps and 23.4 fF |
+| Energy | from VDD over the output step, less leakage and the charge that the supply puts on the load |
+| Leakage | one operating point for every state that the cell can rest in |
+| Recovery and removal of RST | 3 x 3, slews 18.6, 329.4 and 2507 ps, against the falling edges of A and B with the other input high |
+
+Each threshold gate is a `statetable` with one internal state IQ, and Z's function is IQ. A recovery time is met when Z rises no more than 0.5% later than with RST released long before, and a removal time is met when Z stays below 5% of VDD. Both are searched by bisection to 1 ps inside 4 ns either side of the edge, and the search stops with an error where the limit lies outside that range.
+
+The Verilog model of each cell is written by char/verilog.tcl. A threshold gate is a sequential UDP that holds Z until its inputs set or clear it, and the specify block takes each delay from the typical Liberty at 96.6 ps and 23.4 fF. Timing checks are not modelled in Verilog.
 
 ## Layout
 
