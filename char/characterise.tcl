@@ -253,18 +253,18 @@ proc afra_char::leakage_done {cell states values} {
         incr index
         set level [dict get $values s${index}_level]
         if {abs($level - [dict get $entry Z] * $vdd) > 0.1 * $vdd} {
-            error "state [afra_model_when $entry] rests at Z = $level V"
+            error "state [state_name $entry] rests at Z = $level V"
         }
         set power [dict get $values s${index}_power]
         if {$power <= 0} {
-            error "state [afra_model_when $entry] draws no power ($power W)"
+            error "state [state_name $entry] draws no power ($power W)"
         }
         lappend leakage [dict create state $entry value [expr {$power * 1e12}]]
     }
     dict set state($cell) leakage $leakage
 }
 
-proc afra_model_when {state} {
+proc afra_char::state_name {state} {
     set terms {}
     dict for {pin value} $state {
         lappend terms [expr {$value ? $pin : "!$pin"}]
@@ -698,7 +698,16 @@ proc afra_char::assemble {cell} {
         set key [list [dict get $arc related] [dict get $arc output_edge]]
         dict set grouped $key [dict merge [expr {[dict exists $grouped $key] ? [dict get $grouped $key] : {}}] $arc]
     }
-    dict for {key arc} $grouped {
+    set keys {}
+    foreach pin [afra_model::pins $cell] {
+        foreach output_edge {rise fall} {
+            if {[dict exists $grouped [list $pin $output_edge]]} {
+                lappend keys [list $pin $output_edge]
+            }
+        }
+    }
+    foreach key $keys {
+        set arc [dict get $grouped $key]
         lassign $key pin output_edge
         set after [dict get $arc after]
         set power ""

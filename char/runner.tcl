@@ -33,7 +33,9 @@ proc afra_runner::launch {} {
     while {$running < $limit && [llength $queue]} {
         set job [lindex $queue 0]
         set queue [lrange $queue 1 end]
-        set command {cd "$1" && exec ngspice -b deck.sp >deck.log 2>&1}
+        # The shell stays until ngspice ends, so the pipe closes only then
+        # and closing it never blocks the other runs.
+        set command {cd "$1" && ngspice -b deck.sp >deck.log 2>&1}
         set chan [open |[list sh -c $command sh [dict get $job dir]] r]
         fconfigure $chan -blocking 0
         dict set job started [clock milliseconds]

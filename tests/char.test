@@ -223,6 +223,18 @@ test race-dip "a release that dips below 90% of VDD after settling fails" -body 
     afra_char::race_works recovery [race_values 1.1e-9 1.07 1.2 1.2] r 1e-9 200e-12 1.2
 } -result 0
 
+test race-dip-inside "a release that stays above 90% of VDD after settling works" -body {
+    afra_char::race_works recovery [race_values 1.1e-9 1.09 1.2 1.2] r 1e-9 200e-12 1.2
+} -result 1
+
+test race-end-short "a release that ends 6% short of VDD fails" -body {
+    afra_char::race_works recovery [race_values 1.1e-9 1.128 1.128 1.2] r 1e-9 200e-12 1.2
+} -result 0
+
+test race-end-inside "a release that ends 4% short of VDD works" -body {
+    afra_char::race_works recovery [race_values 1.1e-9 1.152 1.152 1.2] r 1e-9 200e-12 1.2
+} -result 1
+
 test race-glitch-inside "a removal whose glitch peaks at 4.9% of VDD works" -body {
     afra_char::race_works removal [race_values -1 0 0 [expr {1.2 * 0.049}]] r 1e-9 200e-12 1.2
 } -result 1
@@ -230,6 +242,26 @@ test race-glitch-inside "a removal whose glitch peaks at 4.9% of VDD works" -bod
 test race-glitch-past "a removal whose glitch peaks at 5.1% of VDD fails" -body {
     afra_char::race_works removal [race_values -1 0 0 [expr {1.2 * 0.051}]] r 1e-9 200e-12 1.2
 } -result 0
+
+# Leakage states
+proc leakage_of {level power} {
+    set afra_char::state(afra_inv_1) {}
+    afra_char::leakage_done afra_inv_1 {{A 0 Z 1}} [dict create s1_level $level s1_power $power]
+    return [dict get $afra_char::state(afra_inv_1) leakage]
+}
+
+test leakage-level-inside "a state resting 9% below its rail is taken, in pW" -body {
+    leakage_of [expr {1.2 * 0.91}] 36e-12
+} -result {{state {A 0 Z 1} value 36.0}}
+
+test leakage-level-past "a state resting 11% below its rail is refused" -body {
+    list [catch {leakage_of [expr {1.2 * 0.89}] 36e-12} message] \
+        [string match "*state !A&Z rests at Z = *" $message]
+} -result {1 1}
+
+test leakage-no-power "a state drawing no power is refused" -body {
+    list [catch {leakage_of 1.2 0} message] [string match "*draws no power*" $message]
+} -result {1 1}
 
 # Liberty writer
 proc results_for {cell} {
