@@ -253,23 +253,15 @@ proc afra_char::leakage_done {cell states values} {
         incr index
         set level [dict get $values s${index}_level]
         if {abs($level - [dict get $entry Z] * $vdd) > 0.1 * $vdd} {
-            error "state [state_name $entry] rests at Z = $level V"
+            error "state [afra_model::when $entry] rests at Z = $level V"
         }
         set power [dict get $values s${index}_power]
         if {$power <= 0} {
-            error "state [state_name $entry] draws no power ($power W)"
+            error "state [afra_model::when $entry] draws no power ($power W)"
         }
         lappend leakage [dict create state $entry value [expr {$power * 1e12}]]
     }
     dict set state($cell) leakage $leakage
-}
-
-proc afra_char::state_name {state} {
-    set terms {}
-    dict for {pin value} $state {
-        lappend terms [expr {$value ? $pin : "!$pin"}]
-    }
-    return [join $terms &]
 }
 
 # Arcs of one input pin: pick the side states, then sweep the tables
@@ -561,8 +553,6 @@ proc afra_char::search_round {cell related round} {
 proc afra_char::searched {cell related round trials values} {
     variable state
     variable corner
-    variable pushout
-    variable glitch
     variable search_resolution
     set vdd [dict get $corner vdd]
     if {$round == 0} {
@@ -824,8 +814,9 @@ proc afra_char::main {argv} {
     foreach name $corners {
         afra_setup::corner $name
     }
-    if {![info exists ::env(PDK_ROOT)]} {
-        set ::env(PDK_ROOT) /opt/pdk
+    if {![info exists ::env(PDK_ROOT)] || ![file isdirectory [file join $::env(PDK_ROOT) ihp-sg13g2]]} {
+        puts stderr "characterisation: set PDK_ROOT to the folder that holds the ihp-sg13g2 kit"
+        exit 1
     }
     if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} afra_runner::limit]} {
         set afra_runner::limit 1

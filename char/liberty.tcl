@@ -57,14 +57,6 @@ proc afra_liberty::scaled {rows factor} {
     return $out
 }
 
-proc afra_liberty::when {state} {
-    set terms {}
-    dict for {pin value} $state {
-        lappend terms [expr {$value ? $pin : "!$pin"}]
-    }
-    return [join $terms &]
-}
-
 proc afra_liberty::header {chan corner} {
     set name [afra_setup::library_name $corner]
     set slews [afra_setup::slews]
@@ -191,7 +183,7 @@ proc afra_liberty::cell {chan cell results} {
     foreach entry [dict get $results leakage] {
         puts $chan "    leakage_power () \{"
         puts $chan "      value : [number [dict get $entry value]];"
-        puts $chan "      when : \"[when [dict get $entry state]]\";"
+        puts $chan "      when : \"[afra_model::when [dict get $entry state]]\";"
         puts $chan "    \}"
     }
 

@@ -232,6 +232,15 @@ proc afra_model::covers {wide narrow} {
     return 1
 }
 
+# A state as a Liberty condition, such as A&!B&Z
+proc afra_model::when {state} {
+    set terms {}
+    dict for {pin value} $state {
+        lappend terms [expr {$value ? $pin : "!$pin"}]
+    }
+    return [join $terms &]
+}
+
 # Every state that a cell can rest in, as dicts of pins and Z
 proc afra_model::states {cell} {
     set result {}

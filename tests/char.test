@@ -95,6 +95,17 @@ test char-missing-netlist "a cell without its extracted netlist stops with a cle
     list $code [string match "*no extracted netlist*run signoff extract first*" $output] $written
 } -result {1 1 0}
 
+test char-no-kit "a PDK_ROOT without the kit stops the run with a clear error" -body {
+    set dir [char_project 1]
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [file join $dir nokit]
+    set code [catch {exec tclsh [file join $dir char characterise.tcl] [file join $dir out] tt -cells afra_inv_1 2>@1} output]
+    set ::env(PDK_ROOT) $saved
+    puts "  characterised with PDK_ROOT at nokit: exit $code"
+    list $code [string match "*set PDK_ROOT to the folder that holds the ihp-sg13g2 kit*" $output] \
+        [file exists [file join $dir out tt afra_inv_1.dict]]
+} -result {1 1 0}
+
 test char-garbled-output "a garbled ngspice value stops the run and writes no results" -body {
     set dir [char_project 1]
     lassign [characterise_in $dir [fake_ngspice $dir garbled]] code output written
