@@ -11,9 +11,9 @@ CHAR := $(wildcard char/*.tcl) signoff/afra.limits.toml
 CORNERS := tt ss
 LIBS := afra_tt_1p20V_25C.lib afra_ss_1p08V_125C.lib
 
-.PHONY: all cells lef lib verilog doc test clean
+.PHONY: all cells lef lib verilog benches datasheets doc test clean
 
-all: cells lef lib verilog doc
+all: cells lef lib verilog benches datasheets doc
 
 # layouts and LEF abstracts in build/
 cells: $(CELLS:%=build/mag/%.mag)
@@ -51,6 +51,31 @@ lib: $(LIBS:%=build/lib/%)
 verilog: build/verilog/stamp
 	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
 
+# bench decks, generated from the cells' logic
+BENCH_SOURCES := benches/hysteresis.tcl char/model.tcl $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
+
+build/benches/hysteresis_static.sp: $(BENCH_SOURCES)
+	tclsh benches/hysteresis.tcl deck $@
+
+benches: build/benches/hysteresis_static.sp
+	cp $< benches/hysteresis_static.sp
+
+# spec table of the hysteresis bench on the extracted netlists
+build/spec/values.csv: build/extracted/stamp benches/hysteresis_static.sp benches/hysteresis.tcl signoff/afra.toml
+	rm -f build/signoff/afra.sim.hysteresis_static/spec/values.csv
+	signoff sim signoff/afra.toml hysteresis_static
+	mkdir -p build/spec
+	cp build/signoff/afra.sim.hysteresis_static/spec/values.csv $@
+
+# one-page datasheets from the Liberty, LEF and spec table
+build/datasheets/stamp: $(LIBS:%=build/lib/%) $(CELLS:%=build/mag/%.mag) build/spec/values.csv study/datasheets.tcl benches/hysteresis.tcl char/setup.tcl
+	tclsh study/datasheets.tcl build/lib build/lef build/spec/values.csv build/datasheets
+	touch $@
+
+datasheets: build/datasheets/stamp
+	mkdir -p doc/datasheets
+	for cell in $(CELLS); do cp build/datasheets/$$cell.md doc/datasheets/$$cell.md; done
+
 # size table from the committed LEF views
 doc: lef
 	tclsh study/cells_table.tcl lef doc/cells.md
@@ -60,7 +85,7 @@ build/doc/cells.md: cells
 	tclsh study/cells_table.tcl build/lef $@
 
 # tests, then the sign-off on the fresh build
-test: cells build/doc/cells.md $(LIBS:%=build/lib/%) build/verilog/stamp
+test: cells build/doc/cells.md $(LIBS:%=build/lib/%) build/verilog/stamp build/benches/hysteresis_static.sp build/datasheets/stamp
 	tclsh tests/all.tcl
 	signoff run signoff/afra.toml
 

@@ -45,17 +45,23 @@ proc afra_deck::header {title corner cell netlist pins steps} {
     return $lines
 }
 
+# Ports of a subcircuit in a SPICE file, in order
+proc afra_deck::subckt_ports {cell path} {
+    set chan [open $path r]
+    set text [read $chan]
+    close $chan
+    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)$" $text -> ports]} {
+        error "$path holds no subcircuit $cell"
+    }
+    return $ports
+}
+
 # Nodes of the cell instance, in the netlist's port order
 proc afra_deck::instance_nodes {cell netlist pins} {
     if {![file exists $netlist]} {
         error "no extracted netlist $netlist; run signoff extract first"
     }
-    set chan [open $netlist r]
-    set text [read $chan]
-    close $chan
-    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)$" $text -> ports]} {
-        error "$netlist holds no subcircuit $cell"
-    }
+    set ports [subckt_ports $cell $netlist]
     set nodes {}
     foreach port $ports {
         if {$port in $pins} {

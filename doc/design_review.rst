@@ -104,7 +104,7 @@ These cases came from reading the plan and the specification. The parts they con
      - A semi-static gate whose reset stack cannot overturn its keeper keeps Z high after every input has fallen. The hysteresis bench as planned only checks Z before the last input falls and on sets below threshold from a fresh Z = 0, so it counts no error.
      - serious
      - After the last input falls, Z must drop below 10% of VDD within a stated settling time, and Z must be below 10% before each new set is applied. Every miss counts in errors, in every mismatch sample and at every corner.
-     - Comes with the hysteresis benches (static with the Liberty issue, semi-static with those cells).
+     - hysteresis_static at tt and ss, and tests/hysteresis.test (settle-just-inside, settle-just-past, settle-never, settle-rises-again); the semi-static bench comes with those cells.
    * - R2.2
      - Only the output registers reset. If RST is released before NULL has rippled through the adder's threshold gates (up to 3.2 ns at ss), a register whose rail is still high sets with KI = 1 and the block emits false DATA.
      - serious
@@ -160,3 +160,28 @@ These cases came up while the Liberty views were built. They fix how the charact
      - minor
      - The energy takes off VDD times the charge that the load holds at the end of the step, and the step must leave Z within 2% of its rail.
      - tests/char.test (end-inside, end-past, end-past-falling), signoff arcs (energy at 18.6 ps and 1 fF).
+
+Hysteresis bench
+----------------
+
+These cases came up while the static hysteresis bench and the datasheets were built. The first adds a net label to three layouts, and neither changes a device.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - With hold1 cut off from X, afra_th23s_1 still held Z for 10 us at tt and about 6.5 us at ss on charge alone, so a bench with nanosecond holds passes it. A pull on X needs X's name, and in a layout whose LVS fails signoff's extraction names only the nets labelled in the top cell.
+     - serious
+     - A PWL current source pulls X by 2 uA away from the level that the expected Z asks of it, and each partial set is held for 10 ns. A driven X moved by under 15 mV at ss in a schematic probe. With the hold contact removed, the extracted X crossed VDD/2 about 2.8 ns into the step at both corners, so a floating X with under about three times that capacitance is caught. The layouts of afra_th22n_1, afra_th23s_1 and afra_th34w2s_1 carry a plain label X on the node, which changes no LEF.
+     - signoff faults (hold_contact_removed_hysteresis fails spec:hysteresis_static with six errors at each corner), tests/hysteresis.test (disturb-sense, deck-reset).
+   * - H2
+     - signoff writes the spec table during its own run, after the build that the [[rebuilt]] entries compare with, so a datasheet made from that run's table could never be checked.
+     - minor
+     - ``make`` runs ``signoff sim signoff/afra.toml hysteresis_static`` on the extracted netlists before the sign-off and builds the datasheets from the table that it leaves. The bench then runs twice in ``make test``, at about 10 s on two cores. The per-cell margins and settling times are [[spec]] rows of signoff/afra.toml, so the table holds them beside the error count.
+     - signoff rebuilt (doc/datasheets against build/datasheets).

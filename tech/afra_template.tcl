@@ -82,6 +82,12 @@ proc afra::well_labels {} {
     label_port VSS pwell 0 0 $width $well_y ground
 }
 
+# Name an inner net, so that a bench can reach it in a faulty layout too
+proc afra::node_label {name layer x y} {
+    box values [um $x]um [um $y]um [um $x]um [um $y]um
+    label $name c $layer
+}
+
 proc afra::label_port {name layer x1 y1 x2 y2 {use signal}} {
     variable pins
     box values [um $x1]um [um $y1]um [um $x2]um [um $y2]um
@@ -303,6 +309,7 @@ proc afra::static_output {} {
     # take X under the Z strap
     poly 0.585 1.255 1.21 1.385
     pcont 1.21 1.32
+    node_label X metal1 1.21 1.32
 
     # feed Z back under the X column
     poly 0.99 1.735 1.605 1.865

@@ -61,6 +61,7 @@ afra::dcont n 3.295 0.85 1.01
 afra::m1 3.215 0.80 3.375 2.22
 afra::m1 1.375 2.06 4.14 2.22
 afra::m1 3.98 1.72 4.14 2.22
+afra::node_label X metal1 3.295 1.50
 afra::m1 3.98 1.72 4.55 1.88
 afra::pcont 4.42 1.80
 

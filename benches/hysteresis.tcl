@@ -1,0 +1,542 @@
+# Static hysteresis bench
+
+set bench_dir [file dirname [file normalize [info script]]]
+source [file join $bench_dir .. char model.tcl]
+source [file join $bench_dir .. char deck.tcl]
+
+namespace eval afra_hysteresis {
+    variable cells {afra_th22n_1 afra_th23s_1 afra_th34w2s_1}
+
+    # input ramps, as the Liberty's pick slew
+    variable ramp 100e-12
+
+    # Z must pass 90% or 10% of VDD this long after the input ramp's mid-point
+    variable settle 2e-9
+
+    # Each partial set is held for 10 ns against a 2 uA pull on node X.
+    # A driven X moves a few mV, while a floating X of under 30 fF
+    # crosses VDD/2 within the step.
+    variable hold 10e-9
+    variable disturb 2e-6
+
+    # full sets and NULL after a full set
+    variable short 5e-9
+
+    variable start 2e-9
+    variable load 23.4e-15
+    variable step 50e-12
+    variable data hysteresis_static.dat
+    variable report_name hysteresis_static.steps
+}
+
+# Short name of a cell for nets and figures
+proc afra_hysteresis::tag {cell} {
+    if {![regexp {^afra_(.+)_[0-9]+$} $cell -> tag]} {
+        error "cell name $cell is not of the form afra_NAME_DRIVE"
+    }
+    return $tag
+}
+
+# Input subsets, smallest first, as lists in pin order
+proc afra_hysteresis::subsets {pins} {
+    set result {}
+    foreach vector [afra_model::vectors $pins] {
+        set set {}
+        dict for {pin level} $vector {
+            if {$level} {
+                lappend set $pin
+            }
+        }
+        if {[llength $set]} {
+            lappend result $set
+        }
+    }
+    return [lsort -command compare_sets $result]
+}
+
+proc afra_hysteresis::compare_sets {one other} {
+    set size [expr {[llength $one] - [llength $other]}]
+    if {$size} {
+        return $size
+    }
+    return [string compare $one $other]
+}
+
+proc afra_hysteresis::weight {cell set} {
+    set sum 0
+    foreach pin [afra_model::get $cell inputs] weight [afra_model::get $cell weights] {
+        if {$pin in $set} {
+            incr sum $weight
+        }
+    }
+    return $sum
+}
+
+# Sets that reach the threshold but fall short without any one member
+proc afra_hysteresis::minimal_sets {cell} {
+    set threshold [afra_model::get $cell threshold]
+    set result {}
+    foreach set [subsets [afra_model::get $cell inputs]] {
+        if {[weight $cell $set] < $threshold} continue
+        set minimal 1
+        foreach pin $set {
+            if {[weight $cell [lsearch -all -inline -exact -not $set $pin]] >= $threshold} {
+                set minimal 0
+            }
+        }
+        if {$minimal} {
+            lappend result $set
+        }
+    }
+    return $result
+}
+
+proc afra_hysteresis::below_sets {cell} {
+    set threshold [afra_model::get $cell threshold]
+    return [lmap set [subsets [afra_model::get $cell inputs]] {
+        expr {[weight $cell $set] < $threshold ? $set : [continue]}
+    }]
+}
+
+proc afra_hysteresis::orders {set} {
+    if {[llength $set] <= 1} {
+        return [list $set]
+    }
+    set result {}
+    foreach pin $set {
+        foreach rest [orders [lsearch -all -inline -exact -not $set $pin]] {
+            lappend result [concat [list $pin] $rest]
+        }
+    }
+    return $result
+}
+
+# Steps of one cell: dicts of time, duration, high inputs, the state
+# that Z must take and the check on Z over the step
+#
+#   full     a minimal set from NULL; Z high from the settling time on
+#   partial  inputs of a full set released one by one; Z stays high
+#   null     the last input released; Z low from the settling time on
+#   below    a set under the threshold from Z low; Z stays low
+#   rest     NULL again after such a set; Z stays low
+proc afra_hysteresis::schedule {cell} {
+    variable start; variable hold; variable short
+    if {[afra_model::get $cell kind] ne "threshold"} {
+        error "cell $cell is not a threshold gate"
+    }
+    set steps {}
+    set time $start
+    foreach set [minimal_sets $cell] {
+        foreach order [orders $set] {
+            lappend steps [dict create kind full time $time length $short high $set z 1 \
+                about "[join $set {}] set"]
+            set time [expr {$time + $short}]
+            set high $set
+            foreach pin [lrange $order 0 end-1] {
+                set high [lsearch -all -inline -exact -not $high $pin]
+                lappend steps [dict create kind partial time $time length $hold high $high z 1 \
+                    about "[join $high {}] left of [join $set {}] set"]
+                set time [expr {$time + $hold}]
+            }
+            lappend steps [dict create kind null time $time length $short high {} z 0 \
+                about "[lindex $order end] last of [join $set {}] released in order [join $order {}]"]
+            set time [expr {$time + $short}]
+        }
+    }
+    foreach set [below_sets $cell] {
+        lappend steps [dict create kind below time $time length $hold high $set z 0 \
+            about "[join $set {}] below the threshold"]
+        set time [expr {$time + $hold}]
+        lappend steps [dict create kind rest time $time length $short high {} z 0 \
+            about "NULL after [join $set {}]"]
+        set time [expr {$time + $short}]
+    }
+    return $steps
+}
+
+proc afra_hysteresis::end_time {} {
+    variable cells
+    set end 0
+    foreach cell $cells {
+        set last [lindex [schedule $cell] end]
+        set end [expr {max($end, [dict get $last time] + [dict get $last length])}]
+    }
+    return $end
+}
+
+proc afra_hysteresis::number {value} {
+    return [format %.6g $value]
+}
+
+# PWL points of one input over the schedule
+proc afra_hysteresis::input_points {steps pin} {
+    variable ramp
+    set points [list 0 0]
+    set level 0
+    foreach step $steps {
+        set next [expr {$pin in [dict get $step high]}]
+        if {$next != $level} {
+            set time [dict get $step time]
+            lappend points [number $time] [expr {$level ? "{vdd}" : 0}]
+            lappend points [number [expr {$time + $ramp}]] [expr {$next ? "{vdd}" : 0}]
+            set level $next
+        }
+    }
+    return $points
+}
+
+# PWL points of the pull on X, away from the level that Z asks of it
+proc afra_hysteresis::disturb_points {steps} {
+    variable ramp; variable disturb
+    set current(0) [number [expr {-$disturb}]]
+    set current(1) [number $disturb]
+    set points [list 0 $current(0)]
+    set z 0
+    foreach step $steps {
+        set next [dict get $step z]
+        if {$next != $z} {
+            set time [dict get $step time]
+            lappend points [number $time] $current($z)
+            lappend points [number [expr {$time + $ramp}]] $current($next)
+            set z $next
+        }
+    }
+    return $points
+}
+
+# Port order of a cell from its schematic
+proc afra_hysteresis::ports {cell root} {
+    set path [file join $root cells $cell $cell.spice]
+    if {![file exists $path]} {
+        error "no schematic $path"
+    }
+    return [afra_deck::subckt_ports $cell $path]
+}
+
+proc afra_hysteresis::wrap {head points} {
+    set lines {}
+    set line "$head pwl("
+    foreach {time value} $points {
+        if {[string length $line] > 90} {
+            lappend lines $line
+            set line "+"
+        }
+        append line " $time $value"
+    }
+    lappend lines "$line )"
+    return $lines
+}
+
+proc afra_hysteresis::deck {root} {
+    variable cells; variable load; variable step; variable data
+    set lines {}
+    lappend lines "* hysteresis_static: static threshold gates under every minimal set, release order and set below the threshold"
+    lappend lines "* Written by benches/hysteresis.tcl (make benches); change the generator, not this file."
+    lappend lines ""
+    lappend lines "vdd vdd 0 {vdd}"
+    lappend lines "vss vss 0 0"
+    set vectors {}
+    foreach cell $cells {
+        set tag [tag $cell]
+        set steps [schedule $cell]
+        set reset [afra_model::get $cell reset]
+        lappend lines "" "* $cell"
+        set nodes {}
+        foreach port [ports $cell $root] {
+            if {$port in {VDD VSS}} {
+                lappend nodes [string tolower $port]
+            } elseif {$port eq $reset} {
+                lappend nodes vss
+            } elseif {$port in [afra_model::pins $cell] || $port eq "Z"} {
+                lappend nodes [string tolower $port]_$tag
+            } else {
+                error "port $port of $cell is neither an input, Z nor a supply"
+            }
+        }
+        foreach pin [afra_model::get $cell inputs] {
+            set node [string tolower $pin]_$tag
+            lappend lines {*}[wrap "v$node $node 0" [input_points $steps $pin]]
+        }
+        lappend lines "x$tag [join $nodes { }] $cell"
+        lappend lines "cz_$tag z_$tag 0 [number $load]"
+        lappend lines {*}[wrap "idisturb_$tag 0 x$tag.x" [disturb_points $steps]]
+        lappend vectors "v(z_$tag)"
+    }
+    lappend lines "" ".control"
+    lappend lines "tran [number $step] [number [expr {[end_time] + 1e-9}]] 0 [number $step]"
+    lappend lines "set wr_singlescale"
+    lappend lines "set wr_vecnames"
+    lappend lines "wrdata $data [join $vectors { }]"
+    lappend lines ".endc"
+    lappend lines "" ".end"
+    return [join $lines \n]\n
+}
+
+# Waveforms written by wrdata: a dict of time and each vector's values
+proc afra_hysteresis::read_waves {path vectors} {
+    if {![file exists $path]} {
+        error "no simulation output $path"
+    }
+    set chan [open $path r]
+    set text [read $chan]
+    close $chan
+    set lines [split [string trim $text] \n]
+    if {![llength $lines] || [string trim [lindex $lines 0]] eq ""} {
+        error "$path is empty"
+    }
+    set header [lindex $lines 0]
+    if {[lindex $header 0] ne "time"} {
+        error "$path: the first line is not a header starting with time"
+    }
+    set columns {}
+    foreach vector $vectors {
+        set column [lsearch -exact $header $vector]
+        if {$column < 0} {
+            error "$path has no column $vector"
+        }
+        lappend columns $vector $column
+    }
+    set waves [dict create time {}]
+    foreach vector $vectors {
+        dict set waves $vector {}
+    }
+    set count [llength $header]
+    set previous -Inf
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {[llength $line] != $count} {
+            error "$path line $number: [llength $line] fields, not $count"
+        }
+        foreach field $line {
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $field]} {
+                error "$path line $number: $field is not a number"
+            }
+        }
+        set time [lindex $line 0]
+        if {$time < $previous} {
+            error "$path line $number: time goes back to $time"
+        }
+        set previous $time
+        dict lappend waves time $time
+        foreach {vector column} $columns {
+            dict lappend waves $vector [lindex $line $column]
+        }
+    }
+    if {[llength [dict get $waves time]] < 2} {
+        error "$path holds fewer than two points"
+    }
+    return $waves
+}
+
+# Value at a time, between the points either side of it
+proc afra_hysteresis::value_at {times values time} {
+    set index [lsearch -sorted -real -bisect $times $time]
+    if {$index < 0 || ($index == [llength $times] - 1 && $time > [lindex $times end])} {
+        error "no point at [number $time] s: the output runs from [number [lindex $times 0]] to [number [lindex $times end]] s"
+    }
+    set t0 [lindex $times $index]
+    set v0 [lindex $values $index]
+    if {$time == $t0 || $index == [llength $times] - 1} {
+        return $v0
+    }
+    set t1 [lindex $times $index+1]
+    set v1 [lindex $values $index+1]
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+# Least and greatest value over a window, its ends included
+proc afra_hysteresis::extremes {times values from to} {
+    set low [value_at $times $values $from]
+    set high $low
+    set value [value_at $times $values $to]
+    set low [expr {min($low, $value)}]
+    set high [expr {max($high, $value)}]
+    set first [lsearch -sorted -real -bisect $times $from]
+    for {set index [expr {$first + 1}]} {$index < [llength $times]} {incr index} {
+        if {[lindex $times $index] >= $to} break
+        set value [lindex $values $index]
+        set low [expr {min($low, $value)}]
+        set high [expr {max($high, $value)}]
+    }
+    return [list $low $high]
+}
+
+# Time from a reference to the last downward crossing of a level
+# before a window's end; empty where the wave ends above the level
+proc afra_hysteresis::fall_time {times values from to level} {
+    if {[value_at $times $values $to] >= $level} {
+        return ""
+    }
+    set crossing $from
+    set first [lsearch -sorted -real -bisect $times $from]
+    set t0 $from
+    set v0 [value_at $times $values $from]
+    for {set index [expr {$first + 1}]} {$index <= [llength $times]} {incr index} {
+        if {$index == [llength $times] || [lindex $times $index] >= $to} {
+            set t1 $to
+            set v1 [value_at $times $values $to]
+        } else {
+            set t1 [lindex $times $index]
+            set v1 [lindex $values $index]
+        }
+        if {$v0 >= $level && $v1 < $level} {
+            set crossing [expr {$t0 + ($t1 - $t0) * ($v0 - $level) / ($v0 - $v1)}]
+        }
+        if {$t1 >= $to} break
+        set t0 $t1
+        set v0 $v1
+    }
+    return [expr {$crossing - $from}]
+}
+
+# Judge every step of a cell; a list of dicts of kind, about, margin,
+# the settling time of null steps, and pass
+proc afra_hysteresis::judge {cell steps times values vdd} {
+    variable settle; variable ramp
+    set high [expr {0.9 * $vdd}]
+    set low [expr {0.1 * $vdd}]
+    set results {}
+    foreach step $steps {
+        set begin [dict get $step time]
+        set end [expr {$begin + [dict get $step length]}]
+        set edge [expr {$begin + $ramp / 2}]
+        set result [dict create cell $cell kind [dict get $step kind] about [dict get $step about] time $begin]
+        switch -- [dict get $step kind] {
+            full {
+                lassign [extremes $times $values [expr {$edge + $settle}] $end] least
+                dict set result margin [expr {$least - $high}]
+            }
+            partial {
+                lassign [extremes $times $values $begin $end] least
+                dict set result margin [expr {$least - $high}]
+            }
+            null {
+                lassign [extremes $times $values [expr {$edge + $settle}] $end] least greatest
+                dict set result margin [expr {$low - $greatest}]
+                dict set result settling [fall_time $times $values $edge $end $low]
+            }
+            below - rest {
+                lassign [extremes $times $values $begin $end] least greatest
+                dict set result margin [expr {$low - $greatest}]
+            }
+        }
+        dict set result pass [expr {[dict get $result margin] > 0}]
+        lappend results $result
+    }
+    return $results
+}
+
+# Figures of a set of judged steps: errors, the least hold margin, the
+# least low margin and the longest settling time
+proc afra_hysteresis::figures {results} {
+    variable settle
+    set errors 0
+    set hold Inf
+    set low Inf
+    set settling -Inf
+    foreach result $results {
+        if {![dict get $result pass]} {
+            incr errors
+        }
+        set margin [dict get $result margin]
+        if {[dict get $result kind] in {full partial}} {
+            set hold [expr {min($hold, $margin)}]
+        } else {
+            set low [expr {min($low, $margin)}]
+        }
+        if {[dict exists $result settling]} {
+            set time [dict get $result settling]
+            if {$time eq ""} {
+                set time Inf
+            }
+            set settling [expr {max($settling, $time)}]
+        }
+    }
+    return [dict create errors $errors steps [llength $results] hold $hold low $low settling $settling]
+}
+
+# Judge the simulation in a run folder and print its figures
+proc afra_hysteresis::measure {dir vdd} {
+    variable cells; variable data; variable report_name
+    set vectors {}
+    foreach cell $cells {
+        lappend vectors "v(z_[tag $cell])"
+    }
+    set waves [read_waves [file join $dir $data] $vectors]
+    set times [dict get $waves time]
+    set all {}
+    set lines {}
+    foreach cell $cells {
+        set results [judge $cell [schedule $cell] $times [dict get $waves "v(z_[tag $cell])"] $vdd]
+        lappend all {*}$results
+        set figures [figures $results]
+        lappend lines "hold_mv_$cell = [format %.1f [expr {1e3 * [dict get $figures hold]}]]"
+        lappend lines "low_mv_$cell = [format %.1f [expr {1e3 * [dict get $figures low]}]]"
+        lappend lines "settle_ps_$cell = [format %.1f [expr {1e12 * [dict get $figures settling]}]]"
+    }
+    set figures [figures $all]
+
+    # list every step beside the waves, failures first
+    set report [open [file join $dir $report_name] w]
+    foreach pass {0 1} {
+        foreach result $all {
+            if {[dict get $result pass] != $pass} continue
+            set margin [dict get $result margin]
+            puts $report [format "%-4s %-14s %9.3f ns %-7s %8.1f mV  %s" \
+                [expr {$pass ? "pass" : "FAIL"}] [dict get $result cell] [expr {1e9 * [dict get $result time]}] \
+                [dict get $result kind] [expr {1e3 * $margin}] [dict get $result about]]
+        }
+    }
+    close $report
+    puts "errors = [dict get $figures errors]"
+    puts "steps = [dict get $figures steps]"
+    puts "hold_mv = [format %.1f [expr {1e3 * [dict get $figures hold]}]]"
+    puts "low_mv = [format %.1f [expr {1e3 * [dict get $figures low]}]]"
+    puts "settle_ps = [format %.1f [expr {1e12 * [dict get $figures settling]}]]"
+    puts [join $lines \n]
+}
+
+proc afra_hysteresis::main {arguments} {
+    global bench_dir
+    set root [file dirname $bench_dir]
+    switch -- [lindex $arguments 0] {
+        deck {
+            if {[llength $arguments] != 2} {
+                puts stderr "usage: tclsh benches/hysteresis.tcl deck OUTPUT.sp"
+                exit 2
+            }
+            set path [lindex $arguments 1]
+            file mkdir [file dirname $path]
+            set text [deck $root]
+            set chan [open $path w]
+            puts -nonewline $chan $text
+            close $chan
+            puts "wrote $path, [number [end_time]] s of stimulus"
+        }
+        measure {
+            foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
+                if {![info exists ::env($name)]} {
+                    puts stderr "hysteresis: $name is not set; signoff runs this after the deck"
+                    exit 2
+                }
+            }
+            if {![string is double -strict $::env(SIGNOFF_VDD)] || $::env(SIGNOFF_VDD) <= 0} {
+                puts stderr "hysteresis: SIGNOFF_VDD is $::env(SIGNOFF_VDD), not a supply voltage"
+                exit 2
+            }
+            measure $::env(SIGNOFF_DIR) $::env(SIGNOFF_VDD)
+        }
+        default {
+            puts stderr "usage: tclsh benches/hysteresis.tcl deck OUTPUT.sp | measure"
+            exit 2
+        }
+    }
+}
+
+if {[info script] eq $::argv0} {
+    if {[catch {afra_hysteresis::main $argv} message]} {
+        puts stderr "hysteresis: $message"
+        exit 1
+    }
+}

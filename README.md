@@ -21,7 +21,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT` (the default is /opt/pdk), Magic 8
     make         # draws and characterises every cell and writes its views
     make test    # runs the tests and the sign-off
 
-`make` writes the layouts to build/mag/, characterises the cells, and copies the LEF abstracts into lef/, the Liberty files into lib/ and the Verilog models into cells/NAME/NAME.v, where they are committed. `make lef`, `make lib` and `make verilog` refresh one kind of view. `make test` builds the layouts, the netlists and the characterisation again from scratch in build/, runs the tcltest suites in tests/ (their last line reads `N passed, N failed`) and then the sign-off, which holds every committed view equal to the one just built.
+`make` writes the layouts to build/mag/, characterises the cells, and copies the LEF abstracts into lef/, the Liberty files into lib/, the Verilog models into cells/NAME/NAME.v, the bench decks into benches/ and the datasheets into doc/datasheets/, where they are committed. `make lef`, `make lib`, `make verilog`, `make benches` and `make datasheets` refresh one kind of view. `make test` builds the layouts, the netlists and the characterisation again from scratch in build/, runs the tcltest suites in tests/ (their last line reads `N passed, N failed`) and then the sign-off, which holds every committed view equal to the one just built.
 
 ## Sign-off
 
@@ -47,6 +47,23 @@ lib/afra_tt_1p20V_25C.lib and lib/afra_ss_1p08V_125C.lib hold the timing and pow
 Each threshold gate is a `statetable` with one internal state IQ, and Z's function is IQ. A recovery time is met when Z rises no more than 0.5% later than with RST released long before, and a removal time is met when Z stays below 5% of VDD. Both are searched by bisection to 1 ps inside 4 ns either side of the edge, and the search stops with an error where the limit lies outside that range.
 
 The Verilog model of each cell is written by char/verilog.tcl. A threshold gate is a sequential UDP that holds Z until its inputs set or clear it, and the specify block takes each delay from the typical Liberty at 96.6 ps and 23.4 fF. Timing checks are not modelled in Verilog.
+
+## Hysteresis bench and datasheets
+
+benches/hysteresis_static.sp is the static hysteresis testbench that `signoff run` simulates on the extracted afra_th22n_1, afra_th23s_1 and afra_th34w2s_1 at tt and ss. It is written by `make benches` from benches/hysteresis.tcl, and the same script, run by signoff after each simulation, judges the waves and prints the figures.
+
+Each gate is asserted from NULL with every minimal set that reaches its threshold, and the inputs are then released one at a time in every order. Every set below the threshold is then applied from Z low. Z drives 23.4 fF, and the input ramps take 100 ps.
+
+| Check | Error where |
+|---|---|
+| Full set | Z is below 90% of VDD from 2 ns after the set's mid-point to the first release |
+| Partial set, held 10 ns | Z falls below 90% of VDD |
+| Last input released | Z is not below 10% of VDD from 2 ns after the input's mid-point until the next set |
+| Set below the threshold, held 10 ns, and the NULL after it | Z rises above 10% of VDD |
+
+A 2 uA current source pulls the internal node X of each gate away from the level that the expected Z asks of it. A driven X holds against it, whereas an X left floating is overturned within the 10 ns step, so the bench shows that the hold is static. The layouts label X for this reason. The script prints errors, the count of steps, and for each gate the least hold margin, the least margin below 10% of VDD and the longest settling time. It writes every step with its margin to hysteresis_static.steps in the run's folder.
+
+doc/datasheets/NAME.md is the one-page datasheet of each cell, written by study/datasheets.tcl from the Liberty, the LEF and the spec table that `signoff sim signoff/afra.toml hysteresis_static` leaves. `make datasheets` refreshes the committed pages.
 
 ## Layout
 
