@@ -39,7 +39,7 @@ build/char/stamp: build/extracted/stamp $(CELLS:%=build/mag/%.mag) $(CHAR)
 $(LIBS:%=build/lib/%) &: build/char/stamp
 	tclsh char/liberty.tcl build/char build/lib $(CORNERS)
 
-build/verilog/stamp: build/lib/afra_tt_1p20V_25C.lib char/verilog.tcl char/model.tcl
+build/verilog/stamp: build/lib/afra_tt_1p20V_25C.lib char/verilog.tcl char/model.tcl char/liberty_reader.tcl
 	tclsh char/verilog.tcl build/lib/afra_tt_1p20V_25C.lib build/verilog
 	touch $@
 
@@ -52,7 +52,7 @@ verilog: build/verilog/stamp
 	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
 
 # bench decks, generated from the cells' logic
-BENCH_SOURCES := benches/hysteresis.tcl char/model.tcl $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
+BENCH_SOURCES := benches/hysteresis.tcl char/model.tcl char/deck.tcl $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
 
 build/benches/hysteresis_static.sp: $(BENCH_SOURCES)
 	tclsh benches/hysteresis.tcl deck $@
@@ -68,7 +68,7 @@ build/spec/values.csv: build/extracted/stamp benches/hysteresis_static.sp benche
 	cp build/signoff/afra.sim.hysteresis_static/spec/values.csv $@
 
 # one-page datasheets from the Liberty, LEF and spec table
-build/datasheets/stamp: $(LIBS:%=build/lib/%) $(CELLS:%=build/mag/%.mag) build/spec/values.csv study/datasheets.tcl benches/hysteresis.tcl char/setup.tcl
+build/datasheets/stamp: $(LIBS:%=build/lib/%) $(CELLS:%=build/mag/%.mag) build/spec/values.csv study/datasheets.tcl benches/hysteresis.tcl char/setup.tcl char/liberty_reader.tcl tech/check_template.tcl
 	tclsh study/datasheets.tcl build/lib build/lef build/spec/values.csv build/datasheets
 	touch $@
 

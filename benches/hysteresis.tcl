@@ -164,10 +164,6 @@ proc afra_hysteresis::end_time {} {
     return $end
 }
 
-proc afra_hysteresis::number {value} {
-    return [format %.6g $value]
-}
-
 # PWL points of one input over the schedule
 proc afra_hysteresis::input_points {steps pin} {
     variable ramp
@@ -177,8 +173,8 @@ proc afra_hysteresis::input_points {steps pin} {
         set next [expr {$pin in [dict get $step high]}]
         if {$next != $level} {
             set time [dict get $step time]
-            lappend points [number $time] [expr {$level ? "{vdd}" : 0}]
-            lappend points [number [expr {$time + $ramp}]] [expr {$next ? "{vdd}" : 0}]
+            lappend points [afra_deck::format_number $time] [expr {$level ? "{vdd}" : 0}]
+            lappend points [afra_deck::format_number [expr {$time + $ramp}]] [expr {$next ? "{vdd}" : 0}]
             set level $next
         }
     }
@@ -188,16 +184,16 @@ proc afra_hysteresis::input_points {steps pin} {
 # PWL points of the pull on X, away from the level that Z asks of it
 proc afra_hysteresis::disturb_points {steps} {
     variable ramp; variable disturb
-    set current(0) [number [expr {-$disturb}]]
-    set current(1) [number $disturb]
+    set current(0) [afra_deck::format_number [expr {-$disturb}]]
+    set current(1) [afra_deck::format_number $disturb]
     set points [list 0 $current(0)]
     set z 0
     foreach step $steps {
         set next [dict get $step z]
         if {$next != $z} {
             set time [dict get $step time]
-            lappend points [number $time] $current($z)
-            lappend points [number [expr {$time + $ramp}]] $current($next)
+            lappend points [afra_deck::format_number $time] $current($z)
+            lappend points [afra_deck::format_number [expr {$time + $ramp}]] $current($next)
             set z $next
         }
     }
@@ -258,12 +254,12 @@ proc afra_hysteresis::deck {root} {
             lappend lines {*}[wrap "v$node $node 0" [input_points $steps $pin]]
         }
         lappend lines "x$tag [join $nodes { }] $cell"
-        lappend lines "cz_$tag z_$tag 0 [number $load]"
+        lappend lines "cz_$tag z_$tag 0 [afra_deck::format_number $load]"
         lappend lines {*}[wrap "idisturb_$tag 0 x$tag.x" [disturb_points $steps]]
         lappend vectors "v(z_$tag)"
     }
     lappend lines "" ".control"
-    lappend lines "tran [number $step] [number [expr {[end_time] + 1e-9}]] 0 [number $step]"
+    lappend lines "tran [afra_deck::format_number $step] [afra_deck::format_number [expr {[end_time] + 1e-9}]] 0 [afra_deck::format_number $step]"
     lappend lines "set wr_singlescale"
     lappend lines "set wr_vecnames"
     lappend lines "wrdata $data [join $vectors { }]"
@@ -333,7 +329,7 @@ proc afra_hysteresis::read_waves {path vectors} {
 proc afra_hysteresis::value_at {times values time} {
     set index [lsearch -sorted -real -bisect $times $time]
     if {$index < 0 || ($index == [llength $times] - 1 && $time > [lindex $times end])} {
-        error "no point at [number $time] s: the output runs from [number [lindex $times 0]] to [number [lindex $times end]] s"
+        error "no point at [afra_deck::format_number $time] s: the output runs from [afra_deck::format_number [lindex $times 0]] to [afra_deck::format_number [lindex $times end]] s"
     }
     set t0 [lindex $times $index]
     set v0 [lindex $values $index]
@@ -512,7 +508,7 @@ proc afra_hysteresis::main {arguments} {
             set chan [open $path w]
             puts -nonewline $chan $text
             close $chan
-            puts "wrote $path, [number [end_time]] s of stimulus"
+            puts "wrote $path, [afra_deck::format_number [end_time]] s of stimulus"
         }
         measure {
             foreach name {SIGNOFF_DIR SIGNOFF_VDD} {

@@ -9,43 +9,28 @@ namespace eval afra_verilog {
     variable load 0.0234
 }
 source [file join $afra_verilog::dir model.tcl]
+source [file join $afra_verilog::dir liberty_reader.tcl]
 
-# Quoted lists of numbers, as a list of rows
-proc afra_verilog::rows {text} {
-    if {![regexp {^[\s,]*$} [regsub -all {"[^"]*"} $text {}]]} {
-        error "text outside the quoted rows: $text"
-    }
-    set rows {}
-    foreach {match row} [regexp -all -inline {"([^"]*)"} $text] {
-        set values {}
-        foreach value [split $row ,] {
-            set value [string trim $value]
-            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
-                error "'$value' is not a number"
-            }
-            lappend values $value
-        }
-        lappend rows $values
-    }
-    return $rows
-}
-
-# Checked index points and values of a delay table
-proc afra_verilog::table {attributes} {
+# Checked index points and values of a delay table group
+proc afra_verilog::table {group} {
+    set table [dict create]
     foreach key {index_1 index_2 values} {
-        if {![dict exists $attributes $key]} {
+        set item [afra_lib::item $group complex $key]
+        if {$item eq ""} {
             error "no $key"
         }
-    }
-    set table [dict create]
-    foreach key {index_1 index_2} {
-        set rows [rows [dict get $attributes $key]]
-        if {[llength $rows] != 1} {
-            error "$key holds [llength $rows] lists of points"
+        set rows {}
+        foreach row [dict get $item arguments] {
+            lappend rows [afra_lib::numbers $row ""]
         }
-        dict set table $key [lindex $rows 0]
+        if {$key eq "values"} {
+            set values $rows
+        } elseif {[llength $rows] != 1} {
+            error "$key holds [llength $rows] lists of points"
+        } else {
+            dict set table $key [lindex $rows 0]
+        }
     }
-    set values [rows [dict get $attributes values]]
     set count1 [llength [dict get $table index_1]]
     set count2 [llength [dict get $table index_2]]
     if {[llength $values] != $count1} {
@@ -64,136 +49,44 @@ proc afra_verilog::table {attributes} {
 
 # Units and output timing groups of every cell in a Liberty file
 proc afra_verilog::read_liberty {path} {
-    if {![file isfile $path]} {
-        error "no Liberty file $path"
-    }
-    set in [open $path r]
-    set text [read $in]
-    close $in
-
-    # blank out comments
-    foreach span [lreverse [regexp -all -inline -indices {/\*.*?\*/} $text]] {
-        lassign $span first last
-        set breaks [regsub -all {[^\n]} [string range $text $first $last] {}]
-        set text [string replace $text $first $last $breaks]
-    }
-
+    set root [afra_lib::read_liberty $path]
     set library [dict create units {} cells {}]
-    set stack {}
-    set cell ""
-    set context ""
-    set statement ""
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
+    set time [afra_lib::attribute $root time_unit]
+    if {$time ne ""} {
+        dict set library units time $time
+    }
+    set load [afra_lib::item $root complex capacitive_load_unit]
+    if {$load ne ""} {
+        dict set library units load [string tolower [join [dict get $load arguments] ,]]
+    }
 
-        # join continued lines
-        if {$statement eq ""} {
-            set start $number
+    foreach group [afra_lib::children $root cell] {
+        set cell [lindex [dict get $group arguments] 0]
+        if {[dict exists $library cells $cell]} {
+            error "$path line [dict get $group line]: cell $cell appears twice"
         }
-        if {[string index $line end] eq "\\"} {
-            append statement [string range $line 0 end-1] " "
-            continue
-        }
-        set line [string trim "$statement$line"]
-        set statement ""
-        if {$line eq ""} continue
-        set where "$path line $start"
-        if {$cell ne ""} {
-            append where ": cell $cell$context"
-        }
-        set group [join $stack /]
-
-        # open a group
-        if {[regexp {^(\w+)\s*\(([^)]*)\)\s*\{$} $line -> name argument]} {
-            set argument [string trim $argument "\" "]
-            lappend stack $name
-            switch -glob -- [join $stack /] {
-                library/cell {
-                    set cell $argument
-                    if {[dict exists $library cells $cell]} {
-                        error "$where: cell $cell appears twice"
-                    }
-                    dict set library cells $cell {}
+        set timings {}
+        foreach pin_group [afra_lib::children $group pin] {
+            set pin [lindex [dict get $pin_group arguments] 0]
+            foreach timing_group [afra_lib::children $pin_group timing] {
+                set related [afra_lib::attribute $timing_group related_pin]
+                set type [afra_lib::attribute $timing_group timing_type]
+                if {$type eq ""} {
+                    set type combinational
                 }
-                library/cell/pin {
-                    set pin $argument
-                    set context ", pin $pin"
-                }
-                library/cell/pin/timing {
-                    set timing [dict create pin $pin related "" type combinational tables {}]
-                }
-                library/cell/pin/timing/cell_rise -
-                library/cell/pin/timing/cell_fall {
-                    set attributes [dict create]
-                    set table_start $start
-                }
-            }
-            continue
-        }
-
-        # close a group
-        if {$line eq "\}"} {
-            if {![llength $stack]} {
-                error "$where: '\}' closes no group"
-            }
-            switch -glob -- $group {
-                library/cell {
-                    set cell ""
-                }
-                library/cell/pin {
-                    set context ""
-                }
-                library/cell/pin/timing {
-                    set timings [dict get $library cells $cell]
-                    dict set library cells $cell [linsert $timings end $timing]
-                }
-                library/cell/pin/timing/cell_rise -
-                library/cell/pin/timing/cell_fall {
-                    set edge [lindex $stack end]
-                    if {[catch {table $attributes} result]} {
-                        error "$path line $table_start: cell $cell, pin $pin: $edge of related pin [dict get $timing related]: $result"
+                set timing [dict create pin $pin related $related type $type tables {}]
+                foreach edge {cell_rise cell_fall} {
+                    set table_group [afra_lib::item $timing_group group $edge]
+                    if {$table_group eq ""} continue
+                    if {[catch {table $table_group} result]} {
+                        error "$path line [dict get $table_group line]: cell $cell, pin $pin: $edge of related pin $related: $result"
                     }
                     dict set timing tables $edge $result
                 }
+                lappend timings $timing
             }
-            set stack [lrange $stack 0 end-1]
-            continue
         }
-
-        # read an attribute
-        if {[regexp {^(\w+)\s*:\s*(.*?)\s*;$} $line -> name value]} {
-            set value [string trim $value \"]
-            switch -glob -- $group/$name {
-                library/time_unit {
-                    dict set library units time $value
-                }
-                library/cell/pin/timing/related_pin {
-                    dict set timing related $value
-                }
-                library/cell/pin/timing/timing_type {
-                    dict set timing type $value
-                }
-            }
-            continue
-        }
-        if {[regexp {^(\w+)\s*\((.*)\)\s*;$} $line -> name value]} {
-            switch -glob -- $group/$name {
-                library/capacitive_load_unit {
-                    dict set library units load [string tolower [string map {" " ""} $value]]
-                }
-                library/cell/pin/timing/cell_rise/* -
-                library/cell/pin/timing/cell_fall/* {
-                    dict set attributes $name $value
-                }
-            }
-            continue
-        }
-        error "$where: cannot read '$line'"
-    }
-    if {$statement ne "" || [llength $stack]} {
-        error "$path ends inside [join $stack /]"
+        dict set library cells $cell $timings
     }
     return $library
 }

@@ -4,8 +4,12 @@
 set datasheet_root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $datasheet_root char setup.tcl]
 source [file join $datasheet_root benches hysteresis.tcl]
+source [file join $datasheet_root char liberty_reader.tcl]
+source [file join $datasheet_root tech check_template.tcl]
 
 namespace eval afra_datasheet {
+    namespace import ::afra_lib::*
+
     # Liberty file of each corner
     variable corners {
         tt afra_tt_1p20V_25C.lib
@@ -46,22 +50,6 @@ namespace eval afra_datasheet {
     }
 }
 
-proc afra_datasheet::slurp {path} {
-    set chan [open $path r]
-    set text [read $chan]
-    close $chan
-    return $text
-}
-
-proc afra_datasheet::number {value where} {
-    set value [string trim $value]
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
-        error "$where: '$value' is not a number"
-    }
-    scan $value %g result
-    return $result
-}
-
 # Fixed-point text without a minus sign on zero
 proc afra_datasheet::fixed {value digits} {
     set text [format %.${digits}f $value]
@@ -69,191 +57,6 @@ proc afra_datasheet::fixed {value digits} {
         set text [string range $text 1 end]
     }
     return $text
-}
-
-# Liberty reader
-
-proc afra_datasheet::read_liberty {path} {
-    variable tokens
-    variable lines
-    variable position
-    variable source
-    if {![file isfile $path]} {
-        error "no Liberty file $path"
-    }
-    set text [string map [list \r ""] [slurp $path]]
-
-    # Blank comments, keeping their line breaks
-    while {[set start [string first /* $text]] >= 0} {
-        set end [string first */ $text [expr {$start + 2}]]
-        if {$end < 0} {
-            set line [expr {[regexp -all {\n} [string range $text 0 $start]] + 1}]
-            error "$path line $line: a comment is never closed"
-        }
-        set comment [string range $text $start [expr {$end + 1}]]
-        set text [string replace $text $start [expr {$end + 1}] [regsub -all {[^\n]} $comment " "]]
-    }
-
-    # Join continued lines
-    set text [string map [list "\\\n" " \n"] $text]
-
-    # Split into tokens, each with its line
-    set tokens {}
-    set lines {}
-    set line 1
-    set last 0
-    foreach span [regexp -all -inline -indices {"[^"]*"|[^\s(){}:;,"]+|[(){}:;,"]} $text] {
-        lassign $span first end
-        incr line [regexp -all {\n} [string range $text $last [expr {$first - 1}]]]
-        set last $first
-        set token [string range $text $first $end]
-        if {$token eq "\""} {
-            error "$path line $line: a string is never closed"
-        }
-        lappend tokens $token
-        lappend lines $line
-    }
-
-    set source $path
-    set position 0
-    set items [parse_items "" 0]
-    set libraries {}
-    foreach item $items {
-        if {[dict get $item kind] ne "group" || [dict get $item name] ne "library"} {
-            error "$path line [dict get $item line]: [dict get $item name] stands outside the library group"
-        }
-        lappend libraries $item
-    }
-    if {[llength $libraries] != 1} {
-        error "$path holds [llength $libraries] library groups, not one"
-    }
-    return [lindex $libraries 0]
-}
-
-proc afra_datasheet::next_token {} {
-    variable tokens
-    variable position
-    variable source
-    if {$position >= [llength $tokens]} {
-        error "$source: the file ends inside a statement"
-    }
-    set token [lindex $tokens $position]
-    incr position
-    return $token
-}
-
-proc afra_datasheet::token_line {} {
-    variable lines
-    variable position
-    return [lindex $lines $position]
-}
-
-proc afra_datasheet::unquote {token} {
-    if {[string index $token 0] eq "\""} {
-        return [string range $token 1 end-1]
-    }
-    return $token
-}
-
-# Statements up to the brace that closes a group
-proc afra_datasheet::parse_items {group line} {
-    variable tokens
-    variable position
-    variable source
-    set items {}
-    while {1} {
-        if {$position >= [llength $tokens]} {
-            if {$group eq ""} {
-                return $items
-            }
-            error "$source: the file ends inside group $group, opened on line $line"
-        }
-        if {[lindex $tokens $position] eq "\}"} {
-            if {$group eq ""} {
-                error "$source line [token_line]: '\}' closes no group"
-            }
-            incr position
-            return $items
-        }
-        lappend items [parse_statement]
-    }
-}
-
-# One attribute, complex attribute or group
-proc afra_datasheet::parse_statement {} {
-    variable source
-    set line [token_line]
-    set name [next_token]
-    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
-        error "$source line $line: '$name' does not begin a statement"
-    }
-    set token [next_token]
-    if {$token eq ":"} {
-        set value [next_token]
-        if {$value in {; ( ) \{ \} : ,}} {
-            error "$source line $line: $name has no value"
-        }
-        if {[next_token] ne ";"} {
-            error "$source line $line: $name : $value is not closed by ';'"
-        }
-        return [dict create kind attribute name $name value [unquote $value] line $line]
-    }
-    if {$token ne "("} {
-        error "$source line $line: $name is followed by '$token', not ':' or '('"
-    }
-    set arguments {}
-    while {[set token [next_token]] ne ")"} {
-        if {$token eq ","} continue
-        if {$token in {( \{ \} : ;}} {
-            error "$source line $line: '$token' inside the brackets of $name"
-        }
-        lappend arguments [unquote $token]
-    }
-    set token [next_token]
-    if {$token eq "\{"} {
-        set items [parse_items $name $line]
-        return [dict create kind group name $name arguments $arguments items $items line $line]
-    }
-    if {$token ne ";"} {
-        error "$source line $line: $name (...) is followed by '$token', not '\{' or ';'"
-    }
-    return [dict create kind complex name $name arguments $arguments line $line]
-}
-
-proc afra_datasheet::children {node name} {
-    set found {}
-    foreach item [dict get $node items] {
-        if {[dict get $item kind] eq "group" && [dict get $item name] eq $name} {
-            lappend found $item
-        }
-    }
-    return $found
-}
-
-# First item of a kind and name, or an empty string
-proc afra_datasheet::item {node kind name} {
-    foreach item [dict get $node items] {
-        if {[dict get $item kind] eq $kind && [dict get $item name] eq $name} {
-            return $item
-        }
-    }
-    return ""
-}
-
-proc afra_datasheet::attribute {node name} {
-    set item [item $node attribute $name]
-    if {$item eq ""} {
-        return ""
-    }
-    return [dict get $item value]
-}
-
-proc afra_datasheet::needed {node name where} {
-    set item [item $node attribute $name]
-    if {$item eq ""} {
-        error "$where: no $name"
-    }
-    return [dict get $item value]
 }
 
 # Size of one Liberty unit in SI units, from text such as 1ns or 1pf
@@ -334,14 +137,6 @@ proc afra_datasheet::library {path} {
     return [dict create path $path units $units thresholds $thresholds templates $templates cells $cells \
         voltage [number [needed $root nom_voltage $where] "$where, nom_voltage"] \
         temperature [number [needed $root nom_temperature $where] "$where, nom_temperature"]]
-}
-
-proc afra_datasheet::numbers {text where} {
-    set values {}
-    foreach field [split $text ,] {
-        lappend values [number $field $where]
-    }
-    return $values
 }
 
 # Index points, rows and axis variables of a two-axis table
@@ -706,103 +501,22 @@ proc afra_datasheet::read_lef {path cell} {
     if {![file isfile $path]} {
         error "no LEF file $path"
     }
-    set inside 0
-    set closed 0
-    set found 0
-    set pin ""
-    set block ""
-    set layer ""
-    set size ""
-    set pins [dict create]
-    set number 0
-    foreach line [split [slurp $path] \n] {
-        incr number
-        set line [string trim $line]
-        set where "$path line $number"
-        if {!$inside} {
-            if {[regexp {^MACRO\s+(\S+)$} $line -> name] && $name eq $cell} {
-                if {$found} {
-                    error "$where: MACRO $cell appears twice"
-                }
-                set inside 1
-                set found 1
-            }
-            continue
-        }
-        if {[regexp {^END\s+(\S+)$} $line -> name]} {
-            if {$pin ne "" && $name eq $pin} {
-                set pin ""
-            } elseif {$pin eq "" && $name eq $cell} {
-                set inside 0
-                set closed 1
-            } else {
-                error "$where: END $name closes nothing open"
-            }
-            continue
-        }
-        switch -regexp -matchvar match -- $line {
-            {^END$} {
-                if {$block eq ""} {
-                    error "$where: END closes nothing open"
-                }
-                set block ""
-            }
-            {^PIN\s+(\S+)$} {
-                set pin [lindex $match 1]
-                dict set pins $pin [dict create direction "" use SIGNAL rects {} line $number]
-            }
-            {^(PORT|OBS)$} {
-                set block [lindex $match 1]
-                set layer ""
-            }
-            {^SIZE\s} {
-                if {![regexp {^SIZE\s+(\S+)\s+BY\s+(\S+)\s*;$} $line -> width height]} {
-                    error "$where: SIZE is not 'SIZE WIDTH BY HEIGHT ;'"
-                }
-                set size [list [number $width "$where, SIZE"] [number $height "$where, SIZE"]]
-            }
-            {^DIRECTION\s+(\w+)} {
-                if {$pin ne ""} {
-                    dict set pins $pin direction [lindex $match 1]
-                }
-            }
-            {^USE\s+(\w+)} {
-                if {$pin ne ""} {
-                    dict set pins $pin use [lindex $match 1]
-                }
-            }
-            {^LAYER\s+(\S+)} {
-                set layer [lindex $match 1]
-            }
-            {^RECT\s} {
-                if {![regexp {^RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;$} $line -> x1 y1 x2 y2]} {
-                    error "$where: RECT is not 'RECT X1 Y1 X2 Y2 ;'"
-                }
-                if {$pin ne "" && $block eq "PORT"} {
-                    set rect [list $layer]
-                    foreach value [list $x1 $y1 $x2 $y2] {
-                        lappend rect [number $value "$where, RECT"]
-                    }
-                    dict set pins $pin rects [linsert [dict get $pins $pin rects] end $rect]
-                }
-            }
-        }
-    }
-    if {!$found} {
+    set lef [afra_check::read_lef $path]
+    if {[dict get $lef macro] ne $cell} {
         error "$path holds no MACRO $cell"
     }
-    if {!$closed} {
-        error "$path: MACRO $cell is never closed"
-    }
-    if {$size eq ""} {
+    if {[dict get $lef size] eq ""} {
         error "$path: MACRO $cell has no SIZE"
     }
-    dict for {name pin} $pins {
+    set pins [dict create]
+    dict for {name pin} [dict get $lef pins] {
         if {[dict get $pin direction] eq ""} {
             error "$path line [dict get $pin line]: pin $name has no DIRECTION"
         }
+        dict set pins $name [dict create direction [dict get $pin direction] use [dict get $pin use] \
+            rects [dict get $pin ports] line [dict get $pin line]]
     }
-    lassign $size width height
+    lassign [dict get $lef size] width height
     return [dict create path $path cell $cell width $width height $height pins $pins]
 }
 

@@ -101,13 +101,15 @@ proc afra_check::read_mag {path} {
     return [dict create rects $rects bbox $bbox psd $hints]
 }
 
-# Read a LEF macro: Metal1 pin rectangles with each pin's use, and the
-# Metal2 rectangles of its obstructions
+# Read a LEF macro: its name and size, each pin's direction, use, Metal1
+# rectangles and ports on every layer, and the Metal2 rectangles of its
+# obstructions
 proc afra_check::read_lef {path} {
     set text [slurp $path]
     if {![regexp {MACRO\s+(\S+)} $text -> macro]} {
         error "afra_check: $path holds no MACRO"
     }
+    set size ""
     set pins [dict create]
     set obs {}
     set section ""
@@ -117,9 +119,16 @@ proc afra_check::read_lef {path} {
         incr number
         set line [string trim $line]
         if {$line eq ""} continue
+        if {[regexp {^SIZE } $line]} {
+            if {![regexp {^SIZE ([\d.]+) BY ([\d.]+) ;$} $line -> width height]} {
+                error "afra_check: $path:$number: cannot read '$line'"
+            }
+            set size [list $width $height]
+            continue
+        }
         if {[regexp {^PIN (\S+)$} $line -> pin]} {
             set section pin
-            dict set pins $pin [dict create use SIGNAL rects {}]
+            dict set pins $pin [dict create direction "" use SIGNAL rects {} ports {} line $number]
             continue
         }
         if {$line eq "OBS"} {
@@ -143,6 +152,9 @@ proc afra_check::read_lef {path} {
             if {![regexp {^RECT (-?[\d.]+) (-?[\d.]+) (-?[\d.]+) (-?[\d.]+) ;$} $line -> x1 y1 x2 y2]} {
                 error "afra_check: $path:$number: cannot read '$line'"
             }
+            if {$section eq "pin"} {
+                dict with pins $pin {lappend ports [list $layer $x1 $y1 $x2 $y2]}
+            }
             if {$section eq "pin" && $layer eq "Metal1"} {
                 dict with pins $pin {lappend rects [list $x1 $y1 $x2 $y2]}
             } elseif {$section eq "obs" && $layer eq "Metal2"} {
@@ -152,6 +164,10 @@ proc afra_check::read_lef {path} {
         }
         if {$section eq "pin" && [regexp {^USE (\S+) ;$} $line -> use]} {
             dict set pins $pin use $use
+            continue
+        }
+        if {$section eq "pin" && [regexp {^DIRECTION (\S+) ;$} $line -> direction]} {
+            dict set pins $pin direction $direction
             continue
         }
         if {$section eq "obs"} {
@@ -164,7 +180,7 @@ proc afra_check::read_lef {path} {
     if {$section eq "obs"} {
         error "afra_check: $path: OBS has no END"
     }
-    return [dict create pins $pins obs $obs]
+    return [dict create macro $macro size $size pins $pins obs $obs]
 }
 
 # Distance between two rectangles, corner to corner where they lie apart
