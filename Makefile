@@ -52,7 +52,7 @@ verilog: build/verilog/stamp
 	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
 
 # bench decks, generated from the cells' logic
-BENCH_SOURCES := benches/hysteresis.tcl char/model.tcl char/deck.tcl $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
+BENCH_SOURCES := benches/hysteresis.tcl char/model.tcl char/deck.tcl char/setup.tcl $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
 
 build/benches/hysteresis_static.sp: $(BENCH_SOURCES)
 	tclsh benches/hysteresis.tcl deck $@
@@ -60,8 +60,9 @@ build/benches/hysteresis_static.sp: $(BENCH_SOURCES)
 benches: build/benches/hysteresis_static.sp
 	cp $< benches/hysteresis_static.sp
 
-# spec table of the hysteresis bench on the extracted netlists
-build/spec/values.csv: build/extracted/stamp benches/hysteresis_static.sp benches/hysteresis.tcl signoff/afra.toml
+# spec table of the hysteresis bench on the extracted netlists; the bench
+# takes its limits from the committed Liberty
+build/spec/values.csv: build/extracted/stamp benches/hysteresis_static.sp benches/hysteresis.tcl char/liberty_reader.tcl signoff/afra.toml $(LIBS:%=lib/%)
 	rm -f build/signoff/afra.sim.hysteresis_static/spec/values.csv
 	signoff sim signoff/afra.toml hysteresis_static
 	mkdir -p build/spec

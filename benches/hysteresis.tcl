@@ -1,17 +1,16 @@
 # Static hysteresis bench
 
 set bench_dir [file dirname [file normalize [info script]]]
+source [file join $bench_dir .. char setup.tcl]
 source [file join $bench_dir .. char model.tcl]
 source [file join $bench_dir .. char deck.tcl]
+source [file join $bench_dir .. char liberty_reader.tcl]
 
 namespace eval afra_hysteresis {
     variable cells {afra_th22n_1 afra_th23s_1 afra_th34w2s_1}
 
-    # input ramps, as the Liberty's pick slew
-    variable ramp 100e-12
-
-    # Z must pass 90% or 10% of VDD this long after the input ramp's mid-point
-    variable settle 2e-9
+    # straight input ramps whose 20 to 80% slew is the Liberty's pick slew
+    variable ramp [expr {[lindex [afra_setup::pick_point] 0] * 1e-9 / 0.6}]
 
     # Each partial set is held for 10 ns against a 2 uA pull on node X.
     # A driven X moves a few mV, while a floating X of under 30 fF
@@ -21,6 +20,16 @@ namespace eval afra_hysteresis {
 
     # full sets and NULL after a full set
     variable short 5e-9
+
+    # Settling limits stand at 1.5 times the slower corner's settling
+    # figure, read from the gate's own arcs in the committed Liberty.
+    variable settle_factor 1.5
+
+    # The supply current is averaged over the last 1 ns of each step,
+    # because trapezoidal integration rings by about 0.3 uA from one
+    # time point to the next on a current that is steady on average.
+    variable window 1e-9
+    variable quiescent_margin 0.05
 
     variable start 2e-9
     variable load 23.4e-15
@@ -229,18 +238,21 @@ proc afra_hysteresis::deck {root} {
     lappend lines "* hysteresis_static: static threshold gates under every minimal set, release order and set below the threshold"
     lappend lines "* Written by benches/hysteresis.tcl (make benches); change the generator, not this file."
     lappend lines ""
-    lappend lines "vdd vdd 0 {vdd}"
     lappend lines "vss vss 0 0"
     set vectors {}
+    set currents {}
     foreach cell $cells {
         set tag [tag $cell]
         set steps [schedule $cell]
         set reset [afra_model::get $cell reset]
-        lappend lines "" "* $cell"
+        lappend lines "" "* $cell, on its own supply"
+        lappend lines "vdd_$tag vdd_$tag 0 {vdd}"
         set nodes {}
         foreach port [ports $cell $root] {
-            if {$port in {VDD VSS}} {
-                lappend nodes [string tolower $port]
+            if {$port eq "VDD"} {
+                lappend nodes vdd_$tag
+            } elseif {$port eq "VSS"} {
+                lappend nodes vss
             } elseif {$port eq $reset} {
                 lappend nodes vss
             } elseif {$port in [afra_model::pins $cell] || $port eq "Z"} {
@@ -257,12 +269,13 @@ proc afra_hysteresis::deck {root} {
         lappend lines "cz_$tag z_$tag 0 [afra_deck::format_number $load]"
         lappend lines {*}[wrap "idisturb_$tag 0 x$tag.x" [disturb_points $steps]]
         lappend vectors "v(z_$tag)"
+        lappend currents "i(vdd_$tag)"
     }
     lappend lines "" ".control"
     lappend lines "tran [afra_deck::format_number $step] [afra_deck::format_number [expr {[end_time] + 1e-9}]] 0 [afra_deck::format_number $step]"
     lappend lines "set wr_singlescale"
     lappend lines "set wr_vecnames"
-    lappend lines "wrdata $data [join $vectors { }]"
+    lappend lines "wrdata $data [join [concat $vectors $currents] { }]"
     lappend lines ".endc"
     lappend lines "" ".end"
     return [join $lines \n]\n
@@ -386,10 +399,142 @@ proc afra_hysteresis::fall_time {times values from to level} {
     return [expr {$crossing - $from}]
 }
 
+# Mean of a wave over a window, by the trapezoid rule
+proc afra_hysteresis::mean {times values from to} {
+    if {$to <= $from} {
+        error "an empty window from [afra_deck::format_number $from] to [afra_deck::format_number $to] s"
+    }
+    set t0 $from
+    set v0 [value_at $times $values $from]
+    set area 0.0
+    set first [lsearch -sorted -real -bisect $times $from]
+    for {set index [expr {$first + 1}]} {$index < [llength $times]} {incr index} {
+        set t1 [lindex $times $index]
+        if {$t1 >= $to} break
+        set v1 [lindex $values $index]
+        set area [expr {$area + ($t1 - $t0) * ($v0 + $v1) / 2}]
+        set t0 $t1
+        set v0 $v1
+    }
+    set v1 [value_at $times $values $to]
+    set area [expr {$area + ($to - $t0) * ($v0 + $v1) / 2}]
+    return [expr {$area / ($to - $from)}]
+}
+
+# Liberty of every corner of the specification, by corner name
+proc afra_hysteresis::libraries {root} {
+    set libraries [dict create]
+    foreach corner [afra_setup::corners [file join $root signoff afra.limits.toml]] {
+        dict set libraries [dict get $corner name] [afra_lib::library [file join $root [dict get $corner lib]]]
+    }
+    return $libraries
+}
+
+proc afra_hysteresis::output_pin {cell library} {
+    set path [dict get $library path]
+    if {![dict exists $library cells $cell]} {
+        error "$path holds no cell $cell"
+    }
+    foreach pin [afra_lib::children [dict get $library cells $cell] pin] {
+        if {[lindex [dict get $pin arguments] 0] eq "Z"} {
+            return $pin
+        }
+    }
+    error "$path: cell $cell has no pin Z"
+}
+
+# Settling figure of each edge of Z at one corner, in s: the slowest
+# input's delay at the bench's slew and load, plus the time that its
+# output slew takes from the delay threshold to 90% (rise) or 10% (fall)
+proc afra_hysteresis::settling_figures {cell library} {
+    variable ramp; variable load
+    set path [dict get $library path]
+    set output [output_pin $cell $library]
+    set thresholds [dict get $library thresholds]
+    set swing [expr {[dict get $thresholds upper] - [dict get $thresholds lower]}]
+    set slew [expr {$ramp * $swing / 100.0}]
+    set unit [dict get $library units time]
+    set figures [dict create]
+    foreach edge {rise fall} level {90 10} {
+        set distance [expr {abs($level - [dict get $thresholds delay]) / $swing}]
+        set slowest -Inf
+        foreach input [afra_model::get $cell inputs] {
+            set found 0
+            foreach timing [afra_lib::children $output timing] {
+                if {[afra_lib::attribute $timing related_pin] ne $input} continue
+                set delay [afra_lib::item $timing group cell_$edge]
+                set transition [afra_lib::item $timing group ${edge}_transition]
+                if {$delay eq "" || $transition eq ""} continue
+                set context "$cell timing of Z from $input"
+                set time [expr {$unit * ([afra_lib::table_value $library $delay $context $slew $load]
+                    + $distance * [afra_lib::table_value $library $transition $context $slew $load])}]
+                set slowest [expr {max($slowest, $time)}]
+                set found 1
+            }
+            if {!$found} {
+                error "$path: cell $cell has no cell_$edge and ${edge}_transition from $input to Z"
+            }
+        }
+        dict set figures $edge $slowest
+    }
+    return $figures
+}
+
+# Settling limits of a gate for Z's rise and fall, from the slower
+# corner, in s
+proc afra_hysteresis::settling_limits {cell libraries} {
+    variable settle_factor
+    set limits [dict create rise -Inf fall -Inf]
+    dict for {corner library} $libraries {
+        dict for {edge figure} [settling_figures $cell $library] {
+            dict set limits $edge [expr {max([dict get $limits $edge], $settle_factor * $figure)}]
+        }
+    }
+    return $limits
+}
+
+# Highest leakage of a gate at one corner, as a current at the Liberty's
+# voltage, in A
+proc afra_hysteresis::leakage_current {cell library} {
+    set path [dict get $library path]
+    if {![dict exists $library cells $cell]} {
+        error "$path holds no cell $cell"
+    }
+    set states {}
+    foreach group [afra_lib::children [dict get $library cells $cell] leakage_power] {
+        set where "$path line [dict get $group line]: $cell leakage_power"
+        lappend states [list [afra_lib::number [afra_lib::needed $group value $where] "$where, value"] \
+            [afra_lib::needed $group when $where]]
+    }
+    if {![llength $states]} {
+        error "$path: cell $cell has no leakage_power states"
+    }
+    set peak [lindex [afra_lib::leakage_peak $states] 0]
+    return [expr {$peak * [dict get $library units power] / [dict get $library voltage]}]
+}
+
+# Limit on the mean supply current at the end of a step, in A: the pull
+# on X, which a node held high draws through the supply, and the highest
+# leakage, with a margin
+proc afra_hysteresis::quiescent_limit {cell library} {
+    variable disturb; variable quiescent_margin
+    return [expr {(1 + $quiescent_margin) * ($disturb + [leakage_current $cell $library])}]
+}
+
+# Limits of a gate at one corner: a dict of rise, fall and quiescent
+proc afra_hysteresis::limits {cell libraries corner} {
+    if {![dict exists $libraries $corner]} {
+        error "no Liberty for corner $corner; the specification has [join [dict keys $libraries] {, }]"
+    }
+    set limits [settling_limits $cell $libraries]
+    dict set limits quiescent [quiescent_limit $cell [dict get $libraries $corner]]
+    return $limits
+}
+
 # Judge every step of a cell; a list of dicts of kind, about, margin,
-# the settling time of null steps, and pass
-proc afra_hysteresis::judge {cell steps times values vdd} {
-    variable settle; variable ramp
+# the settling time of null steps, the mean current at its end, and pass
+proc afra_hysteresis::judge {cell steps times values currents vdd limits} {
+    variable ramp; variable window
     set high [expr {0.9 * $vdd}]
     set low [expr {0.1 * $vdd}]
     set results {}
@@ -400,7 +545,7 @@ proc afra_hysteresis::judge {cell steps times values vdd} {
         set result [dict create cell $cell kind [dict get $step kind] about [dict get $step about] time $begin]
         switch -- [dict get $step kind] {
             full {
-                lassign [extremes $times $values [expr {$edge + $settle}] $end] least
+                lassign [extremes $times $values [expr {$edge + [dict get $limits rise]}] $end] least
                 dict set result margin [expr {$least - $high}]
             }
             partial {
@@ -408,7 +553,7 @@ proc afra_hysteresis::judge {cell steps times values vdd} {
                 dict set result margin [expr {$least - $high}]
             }
             null {
-                lassign [extremes $times $values [expr {$edge + $settle}] $end] least greatest
+                lassign [extremes $times $values [expr {$edge + [dict get $limits fall]}] $end] least greatest
                 dict set result margin [expr {$low - $greatest}]
                 dict set result settling [fall_time $times $values $edge $end $low]
             }
@@ -417,20 +562,25 @@ proc afra_hysteresis::judge {cell steps times values vdd} {
                 dict set result margin [expr {$low - $greatest}]
             }
         }
-        dict set result pass [expr {[dict get $result margin] > 0}]
+
+        # ngspice gives a source's current into its positive node, so
+        # the current drawn from the supply is its negative
+        set drawn [expr {-[mean $times $currents [expr {$end - $window}] $end]}]
+        dict set result current $drawn
+        dict set result pass [expr {[dict get $result margin] > 0 && abs($drawn) < [dict get $limits quiescent]}]
         lappend results $result
     }
     return $results
 }
 
 # Figures of a set of judged steps: errors, the least hold margin, the
-# least low margin and the longest settling time
+# least low margin, the longest settling time and the largest current
 proc afra_hysteresis::figures {results} {
-    variable settle
     set errors 0
     set hold Inf
     set low Inf
     set settling -Inf
+    set quiescent -Inf
     foreach result $results {
         if {![dict get $result pass]} {
             incr errors
@@ -448,28 +598,61 @@ proc afra_hysteresis::figures {results} {
             }
             set settling [expr {max($settling, $time)}]
         }
+        set quiescent [expr {max($quiescent, abs([dict get $result current]))}]
     }
-    return [dict create errors $errors steps [llength $results] hold $hold low $low settling $settling]
+    return [dict create errors $errors steps [llength $results] hold $hold low $low settling $settling \
+        quiescent $quiescent]
+}
+
+# Judge the simulation in a run folder: a dict, for each cell, of its
+# limits, judged steps and figures
+proc afra_hysteresis::evaluate {dir vdd corner root} {
+    variable cells; variable data
+    set libraries [libraries $root]
+    set limits [dict create]
+    foreach cell $cells {
+        dict set limits $cell [limits $cell $libraries $corner]
+    }
+    set voltage [dict get $libraries $corner voltage]
+    if {abs($voltage - $vdd) > 1e-6} {
+        error "the run is at $vdd V but the Liberty of corner $corner at $voltage V, so its leakage sets no limit"
+    }
+
+    set vectors {}
+    set currents {}
+    foreach cell $cells {
+        lappend vectors "v(z_[tag $cell])"
+        lappend currents "i(vdd_[tag $cell])"
+    }
+    set waves [read_waves [file join $dir $data] [concat $vectors $currents]]
+    set times [dict get $waves time]
+    set evaluation [dict create]
+    foreach cell $cells {
+        set tag [tag $cell]
+        set results [judge $cell [schedule $cell] $times [dict get $waves "v(z_$tag)"] \
+            [dict get $waves "i(vdd_$tag)"] $vdd [dict get $limits $cell]]
+        dict set evaluation $cell [dict create limits [dict get $limits $cell] results $results \
+            figures [figures $results]]
+    }
+    return $evaluation
 }
 
 # Judge the simulation in a run folder and print its figures
-proc afra_hysteresis::measure {dir vdd} {
-    variable cells; variable data; variable report_name
-    set vectors {}
-    foreach cell $cells {
-        lappend vectors "v(z_[tag $cell])"
-    }
-    set waves [read_waves [file join $dir $data] $vectors]
-    set times [dict get $waves time]
+proc afra_hysteresis::measure {dir vdd corner root} {
+    variable report_name
+    set evaluation [evaluate $dir $vdd $corner $root]
     set all {}
     set lines {}
-    foreach cell $cells {
-        set results [judge $cell [schedule $cell] $times [dict get $waves "v(z_[tag $cell])"] $vdd]
-        lappend all {*}$results
-        set figures [figures $results]
+    dict for {cell entry} $evaluation {
+        lappend all {*}[dict get $entry results]
+        set figures [dict get $entry figures]
+        set limits [dict get $entry limits]
         lappend lines "hold_mv_$cell = [format %.1f [expr {1e3 * [dict get $figures hold]}]]"
         lappend lines "low_mv_$cell = [format %.1f [expr {1e3 * [dict get $figures low]}]]"
         lappend lines "settle_ps_$cell = [format %.1f [expr {1e12 * [dict get $figures settling]}]]"
+        lappend lines "settle_limit_ps_$cell = [format %.1f [expr {1e12 * [dict get $limits fall]}]]"
+        lappend lines "quiescent_na_$cell = [format %.1f [expr {1e9 * [dict get $figures quiescent]}]]"
+        lappend lines "quiescent_limit_na_$cell = [format %.1f [expr {1e9 * [dict get $limits quiescent]}]]"
     }
     set figures [figures $all]
 
@@ -478,19 +661,30 @@ proc afra_hysteresis::measure {dir vdd} {
     foreach pass {0 1} {
         foreach result $all {
             if {[dict get $result pass] != $pass} continue
-            set margin [dict get $result margin]
-            puts $report [format "%-4s %-14s %9.3f ns %-7s %8.1f mV  %s" \
+            puts $report [format "%-4s %-14s %9.3f ns %-7s %8.1f mV %9.1f nA  %s" \
                 [expr {$pass ? "pass" : "FAIL"}] [dict get $result cell] [expr {1e9 * [dict get $result time]}] \
-                [dict get $result kind] [expr {1e3 * $margin}] [dict get $result about]]
+                [dict get $result kind] [expr {1e3 * [dict get $result margin]}] \
+                [expr {1e9 * [dict get $result current]}] [dict get $result about]]
         }
     }
     close $report
     puts "errors = [dict get $figures errors]"
     puts "steps = [dict get $figures steps]"
-    puts "hold_mv = [format %.1f [expr {1e3 * [dict get $figures hold]}]]"
-    puts "low_mv = [format %.1f [expr {1e3 * [dict get $figures low]}]]"
-    puts "settle_ps = [format %.1f [expr {1e12 * [dict get $figures settling]}]]"
     puts [join $lines \n]
+}
+
+# Limits of every gate at every corner, for the spec rows
+proc afra_hysteresis::print_limits {root} {
+    variable cells
+    set libraries [libraries $root]
+    foreach cell $cells {
+        dict for {corner library} $libraries {
+            set limits [limits $cell $libraries $corner]
+            puts [format "%-16s %-3s settling rise %6.1f ps  fall %6.1f ps  quiescent %7.1f nA" $cell $corner \
+                [expr {1e12 * [dict get $limits rise]}] [expr {1e12 * [dict get $limits fall]}] \
+                [expr {1e9 * [dict get $limits quiescent]}]]
+        }
+    }
 }
 
 proc afra_hysteresis::main {arguments} {
@@ -511,7 +705,7 @@ proc afra_hysteresis::main {arguments} {
             puts "wrote $path, [afra_deck::format_number [end_time]] s of stimulus"
         }
         measure {
-            foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
+            foreach name {SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER} {
                 if {![info exists ::env($name)]} {
                     puts stderr "hysteresis: $name is not set; signoff runs this after the deck"
                     exit 2
@@ -521,10 +715,13 @@ proc afra_hysteresis::main {arguments} {
                 puts stderr "hysteresis: SIGNOFF_VDD is $::env(SIGNOFF_VDD), not a supply voltage"
                 exit 2
             }
-            measure $::env(SIGNOFF_DIR) $::env(SIGNOFF_VDD)
+            measure $::env(SIGNOFF_DIR) $::env(SIGNOFF_VDD) $::env(SIGNOFF_CORNER) $root
+        }
+        limits {
+            print_limits $root
         }
         default {
-            puts stderr "usage: tclsh benches/hysteresis.tcl deck OUTPUT.sp | measure"
+            puts stderr "usage: tclsh benches/hysteresis.tcl deck OUTPUT.sp | measure | limits"
             exit 2
         }
     }

@@ -185,3 +185,28 @@ These cases came up while the static hysteresis bench and the datasheets were bu
      - minor
      - ``make`` runs ``signoff sim signoff/afra.toml hysteresis_static`` on the extracted netlists before the sign-off and builds the datasheets from the table that it leaves. The bench then runs twice in ``make test``, at about 10 s on two cores. The per-cell margins and settling times are [[spec]] rows of signoff/afra.toml, so the table holds them beside the error count.
      - signoff rebuilt (doc/datasheets against build/datasheets).
+
+Hysteresis bench repair
+-----------------------
+
+These cases come from a random draw of single-transistor faults in the extracted static gates, recorded as P5 in the plan's review. Both change the bench's checks and leave every cell as it was.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H3
+     - A reset or hold0 PMOS tied on fights the hold1 network during a partial set. Z stays correct, so the bench, which judged Z alone, passed three such faults while the gate drew 33 to 44 uA for the whole step.
+     - serious
+     - Each gate has its own supply source. At the end of every step the mean current drawn over the last 1 ns before the next input edge must stay under 1.05 times the sum of the 2 uA pull and the current of the gate's highest leakage state in the Liberty of that corner. The pull is in the sum because it flows through the supply wherever X is held high. The highest leakage is 0.18 to 0.22 nA at tt and 0.87 to 1.31 nA at ss, which gives limits of 2100.2 nA at tt and 2100.9 to 2101.4 nA at ss. On the extracted gates the largest current was 2010.8 nA (afra_th34w2s_1 at ss), 0.5% above the pull. The cause of that excess was not traced, and the 5% margin is nine times as large, while the schematic with A's reset PMOS of afra_th23s_1 tied on draws 44.4 uA at tt and 25.2 uA at ss. The mean is taken because ngspice's trapezoidal integration rings by about 0.3 uA from one time point to the next on a supply current that is steady on average. Each spec row holds a gate to its tt limit, the lower of the two.
+     - tests/hysteresis.test (quiescent-just-under, quiescent-just-over, quiescent-returned, quiescent-window, worst-quiescent, quiescent-gates-apart, quiescent-hand, limit-hand, limit-leakage-order, limit-corner-own-leakage, limits-in-spec, read-current, script-missing-current, fault-reset-tied-on), the quiescent rows of signoff/afra.toml.
+   * - H4
+     - With the hold1 device for A tied on, afra_th22n_1 settled at NULL about three times slower than unfaulted, 1.2 ns at tt and 1.6 ns at ss in the draw, and passed the common 2 ns settling time.
+     - serious
+     - Each gate has its own settling limit, 1.5 times the settling figure of the slower corner. That figure is the slowest fall delay of the gate at the bench's slew and load plus two thirds of its fall slew, the time that a straight edge with that 20 to 80% slew takes from 50% to 10% of VDD. The figures are 327.2 and 510.7 ps for afra_th22n_1, 389.8 and 616.5 ps for afra_th23s_1, and 518.5 and 820.4 ps for afra_th34w2s_1 at tt and ss, so the limits are 766.1, 924.7 and 1230.6 ps. A full set is judged from its rise limit, found in the same way from the rising arcs (779.4, 783.2 and 910.6 ps). The input ramps now take 161 ps, a 96.6 ps slew, so that the figures are read at an index point of the tables; the earlier 100 ps ramps had a 60 ps slew, which lies between index points. On the extracted gates the longest settling at ss was 71 to 73% of each limit, and the schematic with the hold1 device tied on settles in 1.41 ns at tt and 1.75 ns at ss.
+     - tests/hysteresis.test (settle-just-inside, settle-just-past, settle-own-limit, hold-full, hold-full-rising, limit-hand, limit-slower-corner, limit-slower-input, limit-missing-arc, limit-off-index, limits-in-spec, fault-hold1-tied-on), the settling rows of signoff/afra.toml.

@@ -23,7 +23,8 @@ namespace eval afra_datasheet {
     variable site 0.48
 
     variable bench [dict create ramp $afra_hysteresis::ramp load $afra_hysteresis::load \
-        pull $afra_hysteresis::disturb settling $afra_hysteresis::settle]
+        pull $afra_hysteresis::disturb factor $afra_hysteresis::settle_factor \
+        window $afra_hysteresis::window margin $afra_hysteresis::quiescent_margin]
 
     variable cells {
         afra_inv_1 {
@@ -57,174 +58,6 @@ proc afra_datasheet::fixed {value digits} {
         set text [string range $text 1 end]
     }
     return $text
-}
-
-# Size of one Liberty unit in SI units, from text such as 1ns or 1pf
-proc afra_datasheet::scale {text base where} {
-    set prefixes {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1}
-    if {![regexp {^([0-9.]*)\s*([fpnum]?)([A-Za-z]+)$} [string trim $text] -> count prefix unit]
-            || ![string equal -nocase $unit $base]} {
-        error "$where: '$text' is not a unit of [dict get {s time V voltage F capacitance W power} $base]"
-    }
-    if {$count eq ""} {
-        set count 1
-    }
-    return [expr {[number $count $where] * [dict get $prefixes $prefix]}]
-}
-
-# Units, templates, conditions and cells of a Liberty file
-proc afra_datasheet::library {path} {
-    set root [read_liberty $path]
-    set where "$path line [dict get $root line]: library header"
-
-    # Read the units
-    set units [dict create]
-    dict set units time [scale [needed $root time_unit $where] s "$where, time_unit"]
-    dict set units voltage [scale [needed $root voltage_unit $where] V "$where, voltage_unit"]
-    dict set units power [scale [needed $root leakage_power_unit $where] W "$where, leakage_power_unit"]
-    set load_unit [item $root complex capacitive_load_unit]
-    if {$load_unit eq "" || [llength [dict get $load_unit arguments]] != 2} {
-        error "$where: no capacitive_load_unit (COUNT, UNIT)"
-    }
-    dict set units capacitance [scale [join [dict get $load_unit arguments] ""] F "$where, capacitive_load_unit"]
-
-    # Internal power tables hold energy in voltage_unit times capacitive_load_unit
-    dict set units energy [expr {[dict get $units voltage] * [dict get $units capacitance]}]
-
-    # Read the measurement thresholds
-    set thresholds [dict create]
-    foreach {key rise fall} {
-        delay input_threshold_pct_rise input_threshold_pct_fall
-        output output_threshold_pct_rise output_threshold_pct_fall
-        lower slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
-        upper slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
-    } {
-        set rising [number [needed $root $rise $where] "$where, $rise"]
-        set falling [number [needed $root $fall $where] "$where, $fall"]
-        if {$rising != $falling} {
-            error "$where: $rise is $rising but $fall is $falling, and a datasheet states one threshold"
-        }
-        dict set thresholds $key $rising
-    }
-    if {[dict get $thresholds delay] != [dict get $thresholds output]} {
-        error "$where: the input and output delay thresholds differ"
-    }
-
-    # Collect the table templates
-    set templates [dict create]
-    foreach type {lu_table_template power_lut_template} {
-        foreach group [children $root $type] {
-            set name [lindex [dict get $group arguments] 0]
-            set template [dict create line [dict get $group line]]
-            foreach axis {1 2} {
-                dict set template variable_$axis [attribute $group variable_$axis]
-                set index [item $group complex index_$axis]
-                dict set template index_$axis [expr {$index eq "" ? "" : [dict get $index arguments]}]
-            }
-            dict set templates $name $template
-        }
-    }
-
-    set cells [dict create]
-    foreach group [children $root cell] {
-        set name [lindex [dict get $group arguments] 0]
-        if {[dict exists $cells $name]} {
-            error "$path line [dict get $group line]: cell $name appears twice"
-        }
-        dict set cells $name $group
-    }
-
-    return [dict create path $path units $units thresholds $thresholds templates $templates cells $cells \
-        voltage [number [needed $root nom_voltage $where] "$where, nom_voltage"] \
-        temperature [number [needed $root nom_temperature $where] "$where, nom_temperature"]]
-}
-
-# Index points, rows and axis variables of a two-axis table
-proc afra_datasheet::table {library node context} {
-    set where "[dict get $library path] line [dict get $node line]: $context, [dict get $node name]"
-    set template [lindex [dict get $node arguments] 0]
-    if {![dict exists $library templates $template]} {
-        error "$where: no template $template in the library"
-    }
-    set shape [dict get $library templates $template]
-    set table [dict create variables {}]
-    foreach axis {1 2} {
-        set variable [dict get $shape variable_$axis]
-        if {$variable eq ""} {
-            error "$where: template $template has no variable_$axis"
-        }
-        dict lappend table variables $variable
-        set own [item $node complex index_$axis]
-        set index [expr {$own eq "" ? [dict get $shape index_$axis] : [dict get $own arguments]}]
-        if {[llength $index] != 1} {
-            error "$where: no index_$axis"
-        }
-        dict set table index_$axis [numbers [lindex $index 0] "$where, index_$axis"]
-    }
-    set values [item $node complex values]
-    if {$values eq ""} {
-        error "$where: no values"
-    }
-    set rows {}
-    foreach row [dict get $values arguments] {
-        lappend rows [numbers $row "$where, values"]
-    }
-    set count [llength [dict get $table index_2]]
-    if {[llength $rows] != [llength [dict get $table index_1]]} {
-        error "$where: [llength $rows] rows for [llength [dict get $table index_1]] index points"
-    }
-    foreach row $rows {
-        if {[llength $row] != $count} {
-            error "$where: a row of [llength $row] values for $count index points"
-        }
-    }
-    dict set table rows $rows
-    return $table
-}
-
-proc afra_datasheet::position {points target where what shown} {
-    set index 0
-    foreach point $points {
-        if {abs($point - $target) <= 1e-6 * abs($target)} {
-            return $index
-        }
-        incr index
-    }
-    error "$where: the $what index ([join $points {, }]) has no point at $shown"
-}
-
-# Value of a delay, slew or energy table at the named point
-proc afra_datasheet::table_value {library node context} {
-    variable slew
-    variable load
-    set table [table $library $node $context]
-    set where "[dict get $library path] line [dict get $node line]: $context, [dict get $node name]"
-    set quantities {}
-    set positions {}
-    foreach axis {1 2} variable [dict get $table variables] {
-        switch -- $variable {
-            input_net_transition - input_transition_time {
-                lappend quantities slew
-                lappend positions [position [dict get $table index_$axis] \
-                    [expr {$slew / [dict get $library units time]}] $where "input slew" \
-                    "[fixed [expr {$slew * 1e12}] 1] ps"]
-            }
-            total_output_net_capacitance {
-                lappend quantities load
-                lappend positions [position [dict get $table index_$axis] \
-                    [expr {$load / [dict get $library units capacitance]}] $where load \
-                    "[fixed [expr {$load * 1e15}] 1] fF"]
-            }
-            default {
-                error "$where: axis $variable is neither input slew nor load"
-            }
-        }
-    }
-    if {[lsort $quantities] ne {load slew}} {
-        error "$where: the axes are [join [dict get $table variables] { and }], not input slew and load"
-    }
-    lassign $positions row column
-    return [lindex [dict get $table rows] $row $column]
 }
 
 # Value of a constraint table at the middle of both axes
@@ -286,23 +119,11 @@ proc afra_datasheet::statetable {node where} {
     return [dict create inputs $inputs node [lindex $nodes 0] rows $rows]
 }
 
-# Highest leakage state of {value when} pairs, the first of equals
-proc afra_datasheet::leakage_peak {states} {
-    set peak ""
-    foreach state $states {
-        if {$peak eq "" || [lindex $state 0] > [lindex $peak 0]} {
-            set peak $state
-        }
-    }
-    if {$peak eq ""} {
-        error "no leakage states"
-    }
-    return $peak
-}
-
 # Figures of one cell at one corner, in ps, fF, fJ and pW
 proc afra_datasheet::cell_figures {library cell} {
     variable cells
+    variable slew
+    variable load
     set path [dict get $library path]
     if {![dict exists $library cells $cell]} {
         error "$path holds no cell $cell"
@@ -391,8 +212,8 @@ proc afra_datasheet::cell_figures {library cell} {
             }
             set context "$cell timing of $output from $related"
             dict set arcs "$related $edge" [dict create related $related edge $edge type $type sense $sense \
-                delay [expr {[table_value $library $delay $context] * $picoseconds}] \
-                slew [expr {[table_value $library $transition $context] * $picoseconds}]]
+                delay [expr {[table_value $library $delay $context $slew $load] * $picoseconds}] \
+                slew [expr {[table_value $library $transition $context $slew $load] * $picoseconds}]]
         }
     }
 
@@ -410,7 +231,7 @@ proc afra_datasheet::cell_figures {library cell} {
                 error "$power_where: a second ${edge}_power from $related"
             }
             dict set arcs "$related $edge" energy \
-                [expr {[table_value $library $energy "$cell internal_power of $output from $related"] * [dict get $units energy] * 1e15}]
+                [expr {[table_value $library $energy "$cell internal_power of $output from $related" $slew $load] * [dict get $units energy] * 1e15}]
         }
     }
 
@@ -642,7 +463,7 @@ proc afra_datasheet::hysteresis {values cell} {
     set netlists {}
     foreach corner [dict keys $corners] {
         foreach {key row unit} [list hold hold_margin_$cell mV low low_margin_$cell mV \
-                settling settling_$cell ps errors hysteresis_static ""] {
+                settling settling_$cell ps quiescent quiescent_$cell nA errors hysteresis_static ""] {
             lassign [spec_figure $values $row $corner $unit] value netlist
             dict set result $corner $key $value
             lappend netlists $netlist
@@ -909,11 +730,20 @@ proc afra_datasheet::page {cell libraries lef figures hysteresis} {
     # Hysteresis
     if {$kind eq "threshold"} {
         lappend lines "## Hysteresis" ""
-        lappend lines "The static hysteresis bench drives the gate with [fixed [expr {[dict get $bench ramp] * 1e12}] 0] ps input ramps through every minimal set in every release order and every set below the threshold, with [fixed [expr {[dict get $bench load] * 1e15}] 1] fF on $output and a [format %g [expr {[dict get $bench pull] * 1e6}]] uA pull on the state node X that a floating node cannot hold against. The hold margin is the least distance of $output above 90% of VDD while a set or part of it holds, and the low margin the least distance below 10% of VDD at NULL and under sets below the threshold. Settling is the longest time from the mid-point of the last input's fall to $output below 10% of VDD, against a stated settling time of [format %g [expr {[dict get $bench settling] * 1e9}]] ns."
+        set limits [dict create]
+        set settling [dict create]
+        foreach corner [dict keys $corners] {
+            dict set limits $corner [afra_hysteresis::limits $cell $libraries $corner]
+            dict set settling $corner [afra_hysteresis::settling_figures $cell [dict get $libraries $corner]]
+        }
+        lappend lines "The static hysteresis bench drives the gate through every minimal set in every release order and every set below the threshold, with straight input ramps of [fixed [expr {[dict get $bench ramp] * 0.6e12}] 1] ps slew, [fixed [expr {[dict get $bench load] * 1e15}] 1] fF on $output, and a [format %g [expr {[dict get $bench pull] * 1e6}]] uA pull on the state node X that a floating node cannot hold against. The gate has a supply of its own. The hold margin is the least distance of $output above 90% of VDD while a set or part of it holds, and the low margin the least distance below 10% of VDD at NULL and under sets below the threshold. Settling is the longest time from the mid-point of the last input's fall to $output below 10% of VDD. The quiescent current is the largest mean current that the gate draws from its supply over the last [format %g [expr {[dict get $bench window] * 1e9}]] ns before each input edge, and it includes the pull wherever X is held high."
+        lappend lines ""
+        lappend lines "The limits come from the Liberty views. The settling figure of a corner is the slowest fall delay at the bench's slew and load plus the time that the output slew takes from 50% to 10% of VDD, which is two thirds of the 20 to 80% slew. It is [fixed [expr {[dict get $settling tt fall] * 1e12}] 1] ps at tt and [fixed [expr {[dict get $settling ss fall] * 1e12}] 1] ps at ss, and the limit is [format %g [dict get $bench factor]] times the slower of the two. After a full set, $output must be above 90% of VDD within the rise limit, [fixed [expr {[dict get $limits tt rise] * 1e12}] 1] ps, found in the same way from the rising arcs. The current limit of a corner is [format %g [expr {1 + [dict get $bench margin]}]] times the pull plus the current of the highest leakage state."
         lappend lines ""
         lappend lines [row {Figure tt ss Limit}] [rule 4]
         foreach {key label limit} [list hold "Hold margin (mV)" "min 0" low "Low margin (mV)" "min 0" \
-                settling "Settling (ps)" "max [fixed [expr {[dict get $bench settling] * 1e12}] 0]"] {
+                settling "Settling (ps)" "max [fixed [expr {[dict get $limits tt fall] * 1e12}] 1]" \
+                quiescent "Quiescent current (nA)" "max [fixed [expr {[dict get $limits tt quiescent] * 1e9}] 1] at tt, [fixed [expr {[dict get $limits ss quiescent] * 1e9}] 1] at ss"] {
             lappend lines [row [list $label [fixed [dict get $hysteresis tt $key] 1] [fixed [dict get $hysteresis ss $key] 1] $limit]]
         }
         lappend lines ""

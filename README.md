@@ -52,16 +52,21 @@ The Verilog model of each cell is written by char/verilog.tcl. A threshold gate 
 
 benches/hysteresis_static.sp is the static hysteresis testbench that `signoff run` simulates on the extracted afra_th22n_1, afra_th23s_1 and afra_th34w2s_1 at tt and ss. It is written by `make benches` from benches/hysteresis.tcl, and the same script, run by signoff after each simulation, judges the waves and prints the figures.
 
-Each gate is asserted from NULL with every minimal set that reaches its threshold, and the inputs are then released one at a time in every order. Every set below the threshold is then applied from Z low. Z drives 23.4 fF, and the input ramps take 100 ps.
+Each gate is asserted from NULL with every minimal set that reaches its threshold, and the inputs are then released one at a time in every order. Every set below the threshold is then applied from Z low. Z drives 23.4 fF, the input ramps are straight with a 96.6 ps slew (20 to 80%), and each gate has a supply source of its own.
 
 | Check | Error where |
 |---|---|
-| Full set | Z is below 90% of VDD from 2 ns after the set's mid-point to the first release |
+| Full set | Z is below 90% of VDD from the gate's rise limit after the set's mid-point to the first release |
 | Partial set, held 10 ns | Z falls below 90% of VDD |
-| Last input released | Z is not below 10% of VDD from 2 ns after the input's mid-point until the next set |
+| Last input released | Z is not below 10% of VDD from the gate's settling limit after the input's mid-point until the next set |
 | Set below the threshold, held 10 ns, and the NULL after it | Z rises above 10% of VDD |
+| Every step | the mean current drawn from the gate's supply over the last 1 ns before the next input edge reaches the gate's current limit |
 
-A 2 uA current source pulls the internal node X of each gate away from the level that the expected Z asks of it. A driven X holds against it, whereas an X left floating is overturned within the 10 ns step, so the bench shows that the hold is static. The layouts label X for this reason. The script prints errors, the count of steps, and for each gate the least hold margin, the least margin below 10% of VDD and the longest settling time. It writes every step with its margin to hysteresis_static.steps in the run's folder.
+A 2 uA current source pulls the internal node X of each gate away from the level that the expected Z asks of it. A driven X holds against it, whereas an X left floating is overturned within the 10 ns step, so the bench shows that the hold is static. The layouts label X for this reason.
+
+The limits come from the committed Liberty views. A gate's settling limit is 1.5 times the settling figure of the slower corner, which is its slowest fall delay at the bench's slew and load plus two thirds of the fall slew, and its rise limit is found in the same way from the rising arcs. Its current limit at a corner is 1.05 times the pull plus the current of its highest leakage state there. `tclsh benches/hysteresis.tcl limits` prints every limit, and the settling and quiescent rows of signoff/afra.toml hold each gate to them (design review, section "Hysteresis bench repair").
+
+The script prints errors, the count of steps, and for each gate the least hold margin, the least margin below 10% of VDD, the longest settling time, the largest quiescent current and the two limits. It writes every step with its margin and current to hysteresis_static.steps in the run's folder.
 
 doc/datasheets/NAME.md is the one-page datasheet of each cell, written by study/datasheets.tcl from the Liberty, the LEF and the spec table that `signoff sim signoff/afra.toml hysteresis_static` leaves. `make datasheets` refreshes the committed pages.
 

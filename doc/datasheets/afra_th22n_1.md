@@ -69,13 +69,16 @@ Leakage is averaged over the states in which the cell can rest (cell_leakage_pow
 
 ## Hysteresis
 
-The static hysteresis bench drives the gate with 100 ps input ramps through every minimal set in every release order and every set below the threshold, with 23.4 fF on Z and a 2 uA pull on the state node X that a floating node cannot hold against. The hold margin is the least distance of Z above 90% of VDD while a set or part of it holds, and the low margin the least distance below 10% of VDD at NULL and under sets below the threshold. Settling is the longest time from the mid-point of the last input's fall to Z below 10% of VDD, against a stated settling time of 2 ns.
+The static hysteresis bench drives the gate through every minimal set in every release order and every set below the threshold, with straight input ramps of 96.6 ps slew, 23.4 fF on Z, and a 2 uA pull on the state node X that a floating node cannot hold against. The gate has a supply of its own. The hold margin is the least distance of Z above 90% of VDD while a set or part of it holds, and the low margin the least distance below 10% of VDD at NULL and under sets below the threshold. Settling is the longest time from the mid-point of the last input's fall to Z below 10% of VDD. The quiescent current is the largest mean current that the gate draws from its supply over the last 1 ns before each input edge, and it includes the pull wherever X is held high.
+
+The limits come from the Liberty views. The settling figure of a corner is the slowest fall delay at the bench's slew and load plus the time that the output slew takes from 50% to 10% of VDD, which is two thirds of the 20 to 80% slew. It is 327.2 ps at tt and 510.7 ps at ss, and the limit is 1.5 times the slower of the two. After a full set, Z must be above 90% of VDD within the rise limit, 779.4 ps, found in the same way from the rising arcs. The current limit of a corner is 1.05 times the pull plus the current of the highest leakage state.
 
 | Figure | tt | ss | Limit |
 |---|---|---|---|
-| Hold margin (mV) | 116.9 | 104.1 | min 0 |
-| Low margin (mV) | 118.4 | 105.9 | min 0 |
-| Settling (ps) | 338.6 | 535.9 | max 2000 |
+| Hold margin (mV) | 117.9 | 98.3 | min 0 |
+| Low margin (mV) | 119.0 | 106.7 | min 0 |
+| Settling (ps) | 347.8 | 547.1 | max 766.1 |
+| Quiescent current (nA) | 2002.7 | 2004.6 | max 2100.2 at tt, 2101.4 at ss |
 
 The whole bench, which covers every threshold gate, counted 0 errors at tt and 0 at ss.
 
