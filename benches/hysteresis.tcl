@@ -496,21 +496,8 @@ proc afra_hysteresis::settling_limits {cell libraries} {
 # Highest leakage of a gate at one corner, as a current at the Liberty's
 # voltage, in A
 proc afra_hysteresis::leakage_current {cell library} {
-    set path [dict get $library path]
-    if {![dict exists $library cells $cell]} {
-        error "$path holds no cell $cell"
-    }
-    set states {}
-    foreach group [afra_lib::children [dict get $library cells $cell] leakage_power] {
-        set where "$path line [dict get $group line]: $cell leakage_power"
-        lappend states [list [afra_lib::number [afra_lib::needed $group value $where] "$where, value"] \
-            [afra_lib::needed $group when $where]]
-    }
-    if {![llength $states]} {
-        error "$path: cell $cell has no leakage_power states"
-    }
-    set peak [lindex [afra_lib::leakage_peak $states] 0]
-    return [expr {$peak * [dict get $library units power] / [dict get $library voltage]}]
+    set peak [lindex [afra_lib::leakage_peak [afra_lib::leakage_states $library $cell]] 0]
+    return [expr {$peak / [dict get $library voltage]}]
 }
 
 # Limit on the mean supply current at the end of a step, in A: the pull

@@ -2,7 +2,7 @@
 
 namespace eval afra_lib {
     namespace export slurp number numbers read_liberty children item attribute needed \
-        scale library table position table_value leakage_peak
+        scale library table position table_value leakage_states leakage_peak
 
     # tokens of the file being read, with their lines
     variable tokens {}
@@ -384,6 +384,24 @@ proc afra_lib::table_value {library node context slew load} {
     }
     lassign $positions row column
     return [lindex [dict get $table rows] $row $column]
+}
+
+# Leakage of every state of a cell, as {watts when} pairs
+proc afra_lib::leakage_states {library cell} {
+    set path [dict get $library path]
+    if {![dict exists $library cells $cell]} {
+        error "$path holds no cell $cell"
+    }
+    set states {}
+    foreach group [children [dict get $library cells $cell] leakage_power] {
+        set where "$path line [dict get $group line]: $cell leakage_power"
+        lappend states [list [expr {[number [needed $group value $where] "$where, value"] * [dict get $library units power]}] \
+            [needed $group when $where]]
+    }
+    if {![llength $states]} {
+        error "$path: cell $cell has no leakage_power states"
+    }
+    return $states
 }
 
 # Highest leakage state of {value when} pairs, the first of equals

@@ -274,15 +274,9 @@ proc afra_datasheet::cell_figures {library cell} {
     # Read the leakage
     set mean [number [needed $node cell_leakage_power $where] "$where, cell_leakage_power"]
     set picowatts [expr {[dict get $units power] * 1e12}]
-    set states {}
-    foreach group [children $node leakage_power] {
-        set group_where "$path line [dict get $group line]: $cell leakage_power"
-        lappend states [list [expr {[number [needed $group value $group_where] "$group_where, value"] * $picowatts}] \
-            [needed $group when $group_where]]
-    }
-    if {![llength $states]} {
-        error "$where: no leakage_power states"
-    }
+    set states [lmap state [leakage_states $library $cell] {
+        list [expr {[lindex $state 0] * 1e12}] [lindex $state 1]
+    }]
     lassign [leakage_peak $states] peak when
     dict set figures leakage [dict create mean [expr {$mean * $picowatts}] peak $peak when $when]
     return $figures
