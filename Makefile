@@ -1,6 +1,6 @@
 # AFRA cell library
 
-CELLS := afra_inv_1 afra_tap afra_th22n_1 afra_th23s_1 afra_th34w2s_1
+CELLS := afra_fill_1 afra_fill_2 afra_inv_1 afra_tap afra_th22n_1 afra_th23s_1 afra_th34w2s_1
 
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
@@ -11,9 +11,9 @@ CHAR := $(wildcard char/*.tcl) signoff/afra.limits.toml
 CORNERS := tt ss
 LIBS := afra_tt_1p20V_25C.lib afra_ss_1p08V_125C.lib
 
-.PHONY: all cells lef lib verilog benches datasheets doc test clean
+.PHONY: all cells lef lib verilog benches datasheets doc netlists proof reset test clean
 
-all: cells lef lib verilog benches datasheets doc
+all: cells lef lib verilog benches datasheets doc netlists
 
 # layouts and LEF abstracts in build/
 cells: $(CELLS:%=build/mag/%.mag)
@@ -85,8 +85,28 @@ build/doc/cells.md: cells
 	mkdir -p build/doc
 	tclsh study/cells_table.tcl build/lef $@
 
+# adder netlists from the proven mapping
+MAPPING := proof/full_adder.map
+NETLIST_SOURCES := blocks/adder4.tcl proof/mapping.tcl proof/netlist.tcl char/model.tcl $(MAPPING) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
+NETLISTS := build/blocks/adder4_static.v build/blocks/adder4_static.spice
+
+$(NETLISTS) &: $(NETLIST_SOURCES)
+	tclsh blocks/adder4.tcl static build/blocks $(MAPPING)
+
+netlists: $(NETLISTS)
+	cp $(NETLISTS) blocks/
+
+# mapping proof, and the netlists against it
+proof: $(NETLISTS)
+	tclsh proof/prove.tcl $(MAPPING) $(NETLISTS)
+
+# NULL latency of the schematic adder at ss, for the reset rule
+reset: $(NETLISTS)
+	tclsh benches/reset.tcl ss
+
 # tests, then the sign-off on the fresh build
-test: cells build/doc/cells.md $(LIBS:%=build/lib/%) build/verilog/stamp build/benches/hysteresis_static.sp build/datasheets/stamp
+test: cells build/doc/cells.md $(LIBS:%=build/lib/%) build/verilog/stamp build/benches/hysteresis_static.sp build/datasheets/stamp $(NETLISTS)
+	tclsh proof/prove.tcl $(MAPPING) $(NETLISTS)
 	tclsh tests/all.tcl
 	signoff run signoff/afra.toml
 

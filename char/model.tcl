@@ -2,6 +2,14 @@
 
 namespace eval afra_model {
     variable cells {
+        afra_fill_1 {
+            kind physical
+            inputs {}
+        }
+        afra_fill_2 {
+            kind physical
+            inputs {}
+        }
         afra_inv_1 {
             kind inverter
             inputs {A}

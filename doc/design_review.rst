@@ -84,7 +84,7 @@ First review
      - A gap between two cells of a tapless row cuts the row's well, and the fill cells came after the first block.
      - serious
      - afra_fill_1 and afra_fill_2 come with the first routed block, and filler_placement fills every gap.
-     - Comes with the fill cells and the routed static adder.
+     - The fill cells pass signoff drc (each between taps), abutment, lvs and lef, and tests/template.test (filler-afra_fill_1, filler-afra_fill_2) holds their NWell, substrate and pSD band to the full width with no device. Routed DRC and LVS of a filled row and the flow test of tie distance come with the routed static adder.
 
 Second review
 -------------
@@ -109,7 +109,7 @@ These cases came from reading the plan and the specification. The parts they con
      - Only the output registers reset. If RST is released before NULL has rippled through the adder's threshold gates (up to 3.2 ns at ss), a register whose rail is still high sets with KI = 1 and the block emits false DATA.
      - serious
      - RST must stay high, with every input at NULL, until NULL has passed the whole adder; the port table states that time at ss, and the wavefront bench adds a reset from DATA with KI = 1.
-     - Comes with the static adder and its wavefront bench.
+     - doc/adder4.md gives 4.0 ns at ss from ``make reset``, a schematic run from 15 + 0 + 1 that measured 2.20 ns and in which a release 100 ps after the NULL edge set five registers again; tests/reset.test holds that latency to the ss Liberty's path within 15%, and tests/proof.test (early-release) shows a register free to set one gate level early. The figure from the extracted adder and the wavefront bench's reset come with the extracted static adder.
 
 Layout of afra_th34w2s_1
 ------------------------

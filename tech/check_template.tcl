@@ -101,7 +101,7 @@ proc afra_check::read_mag {path} {
     return [dict create rects $rects bbox $bbox psd $hints]
 }
 
-# Read a LEF macro: its name and size, each pin's direction, use, Metal1
+# Read a LEF macro: its name, class and size, each pin's direction, use, Metal1
 # rectangles and ports on every layer, and the Metal2 rectangles of its
 # obstructions
 proc afra_check::read_lef {path} {
@@ -110,6 +110,7 @@ proc afra_check::read_lef {path} {
         error "afra_check: $path holds no MACRO"
     }
     set size ""
+    set class ""
     set pins [dict create]
     set obs {}
     set section ""
@@ -126,6 +127,7 @@ proc afra_check::read_lef {path} {
             set size [list $width $height]
             continue
         }
+        if {$section eq "" && [regexp {^CLASS (.+) ;$} $line -> class]} continue
         if {[regexp {^PIN (\S+)$} $line -> pin]} {
             set section pin
             dict set pins $pin [dict create direction "" use SIGNAL rects {} ports {} line $number]
@@ -180,7 +182,7 @@ proc afra_check::read_lef {path} {
     if {$section eq "obs"} {
         error "afra_check: $path: OBS has no END"
     }
-    return [dict create macro $macro size $size pins $pins obs $obs]
+    return [dict create macro $macro class $class size $size pins $pins obs $obs]
 }
 
 # Distance between two rectangles, corner to corner where they lie apart

@@ -55,6 +55,6 @@ test table-missing-size "the table fails with a clear error on a LEF without SIZ
         makeFile "MACRO $cell\nEND $cell\n" $cell.lef $dir
     }
     exec [info nameofexecutable] [file join $root study cells_table.tcl] $dir [file join $dir out.md]
-} -returnCodes error -match glob -result {*no SIZE for afra_inv_1*}
+} -returnCodes error -match glob -result {*no SIZE for afra_fill_1*}
 
 cleanupTests

@@ -31,6 +31,21 @@ foreach cell [afra_check::library_cells [file join $root signoff afra.toml]] {
     } -result {}
 }
 
+# fillers hold rails and wells only, with the wells over their whole width
+foreach cell {afra_fill_1 afra_fill_2} {
+    test filler-$cell "$cell holds only rails and wells and is a CORE SPACER" -body {
+        set layout [afra_check::read_mag [file join $root build mag $cell.mag]]
+        set rects [dict get $layout rects]
+        set width [lindex [dict get $layout bbox] 2]
+        set abstract [afra_check::read_lef [file join $root build lef $cell.lef]]
+        list [lsort [dict keys $rects]] \
+            [afra_check::covered [list 0 1.74 $width 3.36] [dict get $rects nwell]] \
+            [afra_check::covered [list 0 0 $width 1.74] [dict get $rects pwell]] \
+            [afra_check::covered [list 0 1.74 $width 3.36] [dict get $layout psd]] \
+            [dict get $abstract class]
+    } -result {{checkpaint metal1 nwell pwell} 1 1 1 {CORE SPACER}}
+}
+
 # the measurements themselves, at and just past each limit
 test case-clean "the base case meets the template" -body {
     afra_check::problems $mag $lef

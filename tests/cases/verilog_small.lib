@@ -29,6 +29,16 @@ library (afra_small) {
     index_1 ("0.0186, 2.5074");
     index_2 ("0.0186, 2.5074");
   }
+  cell (afra_fill_1) {
+    area : 1.6128;
+    dont_touch : true;
+    dont_use : true;
+  }
+  cell (afra_fill_2) {
+    area : 3.2256;
+    dont_touch : true;
+    dont_use : true;
+  }
   cell (afra_inv_1) {
     area : 4.8384;
     cell_leakage_power : 41.5;

@@ -1,0 +1,9 @@
+# afra_fill_2 layout
+
+source tech/afra_template.tcl
+
+afra::begin afra_fill_2 2 "CORE SPACER"
+afra::well_labels
+
+# keep the full-width pSD band
+afra::finish

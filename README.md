@@ -6,6 +6,8 @@ Every cell is drawn by a Magic Tcl script on a tapless 8-track template (3.36 um
 
 | Cell | Function | Ports |
 |---|---|---|
+| afra_fill_1 | filler of 1 site, rails and wells only | none |
+| afra_fill_2 | filler of 2 sites, rails and wells only | none |
 | afra_inv_1 | Z = !A | A Z |
 | afra_tap | NWell tie to VDD, substrate tie to VSS | none |
 | afra_th22n_1 | TH22 (C-element) with active-high reset to NULL | A B RST Z |
@@ -21,7 +23,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT` (the default is /opt/pdk), Magic 8
     make         # draws and characterises every cell and writes its views
     make test    # runs the tests and the sign-off
 
-`make` writes the layouts to build/mag/, characterises the cells, and copies the LEF abstracts into lef/, the Liberty files into lib/, the Verilog models into cells/NAME/NAME.v, the bench decks into benches/ and the datasheets into doc/datasheets/, where they are committed. `make lef`, `make lib`, `make verilog`, `make benches` and `make datasheets` refresh one kind of view. `make test` builds the layouts, the netlists and the characterisation again from scratch in build/, runs the tcltest suites in tests/ (their last line reads `N passed, N failed`) and then the sign-off, which holds every committed view equal to the one just built.
+`make` writes the layouts to build/mag/, characterises the cells, and copies the LEF abstracts into lef/, the Liberty files into lib/, the Verilog models into cells/NAME/NAME.v, the bench decks into benches/, the datasheets into doc/datasheets/ and the adder's netlists into blocks/, where they are committed. `make lef`, `make lib`, `make verilog`, `make benches` and `make datasheets` refresh one kind of view. `make test` builds the layouts, the netlists and the characterisation again from scratch in build/, runs the mapping proof and the tcltest suites in tests/ (their last line reads `N passed, N failed`) and then the sign-off, which holds every committed view equal to the one just built.
 
 ## Sign-off
 
@@ -69,6 +71,10 @@ The limits come from the committed Liberty views. A gate's settling limit is 1.5
 The script prints errors, the count of steps, and for each gate the least hold margin, the least margin below 10% of VDD, the longest settling time, the largest quiescent current and the two limits. It writes every step with its margin and current to hysteresis_static.steps in the run's folder.
 
 doc/datasheets/NAME.md is the one-page datasheet of each cell, written by study/datasheets.tcl from the Liberty, the LEF and the spec table that `signoff sim signoff/afra.toml hysteresis_static` leaves. `make datasheets` refreshes the committed pages.
+
+## The 4-bit adder
+
+doc/adder4.md describes adder4, the 4-bit dual-rail ripple adder with output registers that proves the cells in a block, with its ports and its reset rule. `make netlists` writes its structural Verilog and SPICE netlists into blocks/ from the full adder mapping in proof/full_adder.map. `make proof` runs the mapping proof, which walks every sequence of input sets through one full adder and all 512 operand sets through the 4-bit adder and then compares both netlists with the proven mapping. Its last line reads `PROOF PASS` or `PROOF FAIL`, and `make test` runs it before the tests. `make reset` measures the adder's NULL latency at ss on the schematic netlist, from which the port table's RST time is taken.
 
 ## Layout
 

@@ -7,6 +7,8 @@ Widths and areas come from the LEF views that `make` writes with Magic's `lef wr
 
 | Cell | Sites | Width (um) | Area (um²) | Transistors | Nearest kit cell | Kit area (um²) | Kit transistors |
 |---|---|---|---|---|---|---|---|
+| afra_fill_1 | 1 | 0.48 | 1.61 | 0 | sg13g2_fill_1 | 1.81 | 0 |
+| afra_fill_2 | 2 | 0.96 | 3.23 | 0 | sg13g2_fill_2 | 3.63 | 0 |
 | afra_inv_1 | 3 | 1.44 | 4.84 | 2 | sg13g2_inv_1 | 5.44 | 2 |
 | afra_tap | 2 | 0.96 | 3.23 | 0 | sg13g2_fill_2 | 3.63 | 0 |
 | afra_th22n_1 | 11 | 5.28 | 17.74 | 16 | sg13g2_ebufn_2 | 18.14 | 8 |
