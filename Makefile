@@ -11,9 +11,9 @@ CHAR := $(wildcard char/*.tcl) signoff/afra.limits.toml
 CORNERS := tt ss
 LIBS := afra_tt_1p20V_25C.lib afra_ss_1p08V_125C.lib
 
-.PHONY: all cells lef lib verilog benches datasheets doc netlists proof reset test clean
+.PHONY: all cells lef lib verilog benches datasheets doc netlists proof reset blocks test clean
 
-all: cells lef lib verilog benches datasheets doc netlists
+all: cells lef lib verilog benches datasheets doc netlists blocks
 
 # layouts and LEF abstracts in build/
 cells: $(CELLS:%=build/mag/%.mag)
@@ -104,8 +104,38 @@ proof: $(NETLISTS)
 reset: $(NETLISTS)
 	tclsh benches/reset.tcl ss
 
+# placed and routed adder, from the built netlist and the committed views
+BLOCK := adder4_static
+BLOCK_RUN := build/flow/$(BLOCK)
+BLOCK_VIEWS := $(BLOCK_RUN)/6_route.odb $(BLOCK_RUN)/$(BLOCK).v $(BLOCK_RUN)/$(BLOCK).gds $(BLOCK_RUN)/$(BLOCK).lef
+FLOW_STEPS := floorplan tapcell pdn place fill route
+FLOW_ENV := AFRA_BLOCK=$(BLOCK) AFRA_RUN=$(BLOCK_RUN) AFRA_NETLIST_DIR=build/blocks \
+	AFRA_SITES=66 AFRA_ROWS=10 AFRA_DENSITY=0.7
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+$(BLOCK_VIEWS) &: $(wildcard flow/*.tcl) build/blocks/$(BLOCK).v $(CELLS:%=lef/%.lef) lef/afra_site.lef \
+		lib/afra_tt_1p20V_25C.lib $(CELLS:%=build/mag/%.mag) \
+		blocks/adder4_tb.v blocks/gatesim.tcl $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
+	rm -rf $(BLOCK_RUN)
+	mkdir -p $(BLOCK_RUN)
+	for step in $(FLOW_STEPS); do \
+		echo "flow: $$step"; \
+		$(FLOW_ENV) openroad -exit -no_init -no_splash -threads 1 flow/$$step.tcl \
+			> $(BLOCK_RUN)/$$step.log 2>&1 || { tail -n 30 $(BLOCK_RUN)/$$step.log; exit 1; }; \
+		if [ $$step = fill ]; then tclsh flow/check_taps.tcl $(BLOCK_RUN)/5_fill.def build/mag || exit 1; fi; \
+	done
+	echo "flow: gds"
+	$(FLOW_ENV) magic -dnull -noconsole -rcfile $(MAGICRC) flow/gds.tcl < /dev/null > $(BLOCK_RUN)/gds.log 2>&1
+	for file in $(BLOCK_VIEWS); do \
+		[ -f $$file ] || { tail -n 30 $(BLOCK_RUN)/gds.log; echo "flow: $$file was not written"; exit 1; }; \
+	done
+	tclsh blocks/gatesim.tcl $(BLOCK_RUN)/$(BLOCK).v $(BLOCK) $(BLOCK_RUN)/gatesim || { rm -f $(BLOCK_VIEWS); exit 1; }
+
+blocks: $(BLOCK_VIEWS)
+	cp $(BLOCK_RUN)/$(BLOCK).lef blocks/$(BLOCK).lef
+
 # tests, then the sign-off on the fresh build
-test: cells build/doc/cells.md $(LIBS:%=build/lib/%) build/verilog/stamp build/benches/hysteresis_static.sp build/datasheets/stamp $(NETLISTS)
+test: cells build/doc/cells.md $(LIBS:%=build/lib/%) build/verilog/stamp build/benches/hysteresis_static.sp build/datasheets/stamp $(NETLISTS) $(BLOCK_VIEWS)
 	tclsh proof/prove.tcl $(MAPPING) $(NETLISTS)
 	tclsh tests/all.tcl
 	signoff run signoff/afra.toml

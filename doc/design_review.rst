@@ -19,7 +19,7 @@ First review
      - With PMOS Activ up to y = 3.25 um, a gate's 0.18 um end cap reached 3.43 um and merged with the gate of the cell flipped across VDD.
      - blocking
      - Gates over Activ lie within 0.27 to 1.43 um (NMOS) and 2.05 to 3.09 um (PMOS), GatPoly ends 0.09 um and Activ 0.105 um inside the top and bottom edges, and the template refuses anything else.
-     - tests/template.test (built cells, gate-past-top, gate-past-bottom, activ-past-bottom, activ-past-top), tests/build.test (gate-past-edge), signoff abutment (every pair in every flip); routed DRC comes with the routed static adder.
+     - tests/template.test (built cells, gate-past-top, gate-past-bottom, activ-past-bottom, activ-past-top), tests/build.test (gate-past-edge), signoff abutment (every pair in every flip), signoff routed (the kit's DRC on the routed static adder, which stacks cells in ten flipped rows).
    * - DR2
      - NWell kept 0.31 um back from the side edges left a tapless cell's well floating between taps (NW.b1, LU.a).
      - serious
@@ -29,7 +29,7 @@ First review
      - ``tapcell -distance 30`` left rows without taps and devices 30 to 60 um from a tie, and a P+ Activ near a row end failed NW.c.
      - blocking
      - ``tapcell -distance 15`` with afra_tap as tap and end cell; afra_tap's ties keep 0.24 um (NW.e) from its sides, which the template's tie procedure enforces.
-     - afra_tap passes signoff drc; the flow test of tie distance and routed DRC come with the routed static adder.
+     - afra_tap passes signoff drc, signoff routed (DRC and LVS of the routed static adder, whose farthest row point lies 7.41 um from a tie), the flow's tie distance check in ``make blocks``, and tests/taps.test (inside-limit, outside-limit, limit-edge, hand-calculation, column-crossing, no-taps, order-wide-first, order-wide-last, gap-nwell, shared-nwell, and the bad-input cases).
    * - DR4
      - A stand-in static adder at the slow corner needed 2.18 ns from DATA to the last register against a 2.0 ns half period.
      - blocking
@@ -59,7 +59,7 @@ First review
      - Pins at site centres put their Metal2 pad 0.04 um from wires on both neighbouring tracks.
      - serious
      - Every signal pin holds a Via1 pad at x = 0.48k, k = 1 to n - 1, on a Metal1 track 2 to 6, and the template refuses a pin without one.
-     - tests/template.test (built cells, pin-off-track, pin-off-column, pin-on-edge), tests/build.test (pin-off-grid); zero route violations come with the routed static adder.
+     - tests/template.test (built cells, pin-off-track, pin-off-column, pin-on-edge), tests/build.test (pin-off-grid), and the routed static adder, whose detailed routing ends with no violation (flow/route.tcl stops on any).
    * - DR10
      - A 3x keeper rule at L = 0.13 um needed a 5 um reset stack in semi-static TH34w2.
      - minor
@@ -84,7 +84,7 @@ First review
      - A gap between two cells of a tapless row cuts the row's well, and the fill cells came after the first block.
      - serious
      - afra_fill_1 and afra_fill_2 come with the first routed block, and filler_placement fills every gap.
-     - The fill cells pass signoff drc (each between taps), abutment, lvs and lef, and tests/template.test (filler-afra_fill_1, filler-afra_fill_2) holds their NWell, substrate and pSD band to the full width with no device. Routed DRC and LVS of a filled row and the flow test of tie distance come with the routed static adder.
+     - The fill cells pass signoff drc (each between taps), abutment, lvs and lef, and tests/template.test (filler-afra_fill_1, filler-afra_fill_2) holds their NWell, substrate and pSD band to the full width with no device. signoff routed runs DRC and LVS on the routed static adder, whose gaps filler_placement fills, and tests/taps.test (gap-nwell, gap-verdict) shows that the tie distance check counts only the ties of a well cut by a gap.
 
 Second review
 -------------
@@ -129,7 +129,7 @@ This case came up while afra_th34w2s_1 was drawn. It changes the template, which
      - Node X joins drains in both strips, and in the shared-column gate orders that were tried the input bars in the channel cut its way from the set drain to the inverter. A lane model of the template (eight Metal1 levels, contacts and poly contacts on fixed levels, straight gate columns, GatPoly straps above and below the rows) proved 1,060 of 1,078 arrangements (gate orders with their diffusion breaks and spacing, 16 to 22 sites) unroutable on Metal1 and GatPoly, left 18 undecided at their time limit, and found a route for none. The model is a search outside the project, not a proof about every possible geometry.
      - serious
      - A vertical Metal2 strap, 0.2 um wide and 2.4 um long, lifts X over the channel at x = 5.175 um, between the Metal2 columns at x = 4.80 and 5.28 um, which it closes over the cell's height. The architecture allows one such strap. Magic writes it into the LEF as an OBS. A signal pin counts as reachable only where its Via1 pad, and the column from the pad to the top or bottom edge, keep M2.b (0.21 um) from every Metal2 obstruction.
-     - tests/template.test (built cells, obs-above-at-limit, obs-below-at-limit, obs-above-past, obs-both-ways, obs-beside-at-limit, obs-beside-past, obs-corner, obs-corner-past, obs-garbled, obs-unknown-line, obs-cut), signoff drc, lvs and lef; zero route violations come with the routed static adder.
+     - tests/template.test (built cells, obs-above-at-limit, obs-below-at-limit, obs-above-past, obs-both-ways, obs-beside-at-limit, obs-beside-past, obs-corner, obs-corner-past, obs-garbled, obs-unknown-line, obs-cut), signoff drc, lvs and lef, and the routed static adder, which routes its eight afra_th34w2s_1 with no violation.
 
 Characterisation
 ----------------
@@ -210,3 +210,28 @@ These cases come from a random draw of single-transistor faults in the extracted
      - serious
      - Each gate has its own settling limit, 1.5 times the settling figure of the slower corner. That figure is the slowest fall delay of the gate at the bench's slew and load plus two thirds of its fall slew, the time that a straight edge with that 20 to 80% slew takes from 50% to 10% of VDD. The figures are 327.2 and 510.7 ps for afra_th22n_1, 389.8 and 616.5 ps for afra_th23s_1, and 518.5 and 820.4 ps for afra_th34w2s_1 at tt and ss, so the limits are 766.1, 924.7 and 1230.6 ps. A full set is judged from its rise limit, found in the same way from the rising arcs (779.4, 783.2 and 910.6 ps). The input ramps now take 161 ps, a 96.6 ps slew, so that the figures are read at an index point of the tables; the earlier 100 ps ramps had a 60 ps slew, which lies between index points. On the extracted gates the longest settling at ss was 71 to 73% of each limit, and the schematic with the hold1 device tied on settles in 1.41 ns at tt and 1.75 ns at ss.
      - tests/hysteresis.test (settle-just-inside, settle-just-past, settle-own-limit, hold-full, hold-full-rising, limit-hand, limit-slower-corner, limit-slower-input, limit-missing-arc, limit-off-index, limits-in-spec, fault-hold1-tied-on), the settling rows of signoff/afra.toml.
+
+Routed static adder
+-------------------
+
+These cases came up while the static adder was placed and routed. Neither changes a cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Power straps on Metal2 and Metal3 left cells with Metal1 signal pins unplaced, and another platform's track file put most access points off the library's grid (plan review, P4).
+     - serious
+     - flow/pdn.tcl puts 1.0 um straps at a 20.16 um pitch on Metal4 and Metal5 only, and flow/floorplan.tcl makes the tracks of the kit's technology LEF.
+     - ``make blocks`` (check_placement and zero detailed-route violations), signoff routed.
+   * - B2
+     - The router lands Via1 on the 0.16 um Metal1 fingers of the Z pins of afra_th22n_1 and afra_inv_1, off their designed pads. In the first routed adder this happened on all ten registers and both RST inverters, and the router reported no violation.
+     - minor
+     - None needed so far. The kit's DRC on the routed GDS finds no violation at these vias, so the pin shapes stay as drawn. They are to be mended, never the rule, if a later block shows one.
+     - signoff routed (the kit's KLayout deck on the routed GDS).

@@ -18,12 +18,12 @@ Every cell also has the supply ports VDD and VSS. doc/cells.md gives each cell's
 
 ## Set-up
 
-You need the IHP SG13G2 kit under `$PDK_ROOT` (the default is /opt/pdk), Magic 8.3, Netgen, KLayout, ngspice and tclsh on your path. Two commands build and check the library:
+You need the IHP SG13G2 kit under `$PDK_ROOT` (the default is /opt/pdk), Magic 8.3, Netgen, KLayout, ngspice, OpenROAD, Icarus Verilog and tclsh on your path. Two commands build and check the library:
 
     make         # draws and characterises every cell and writes its views
     make test    # runs the tests and the sign-off
 
-`make` writes the layouts to build/mag/, characterises the cells, and copies the LEF abstracts into lef/, the Liberty files into lib/, the Verilog models into cells/NAME/NAME.v, the bench decks into benches/, the datasheets into doc/datasheets/ and the adder's netlists into blocks/, where they are committed. `make lef`, `make lib`, `make verilog`, `make benches` and `make datasheets` refresh one kind of view. `make test` builds the layouts, the netlists and the characterisation again from scratch in build/, runs the mapping proof and the tcltest suites in tests/ (their last line reads `N passed, N failed`) and then the sign-off, which holds every committed view equal to the one just built.
+`make` writes the layouts to build/mag/, characterises the cells, and copies the LEF abstracts into lef/, the Liberty files into lib/, the Verilog models into cells/NAME/NAME.v, the bench decks into benches/, the datasheets into doc/datasheets/, and the adder's netlists and its routed block's abstract LEF into blocks/, where they are committed. `make lef`, `make lib`, `make verilog`, `make benches` and `make datasheets` refresh one kind of view. `make test` builds the layouts, the netlists and the characterisation again from scratch in build/, runs the mapping proof and the tcltest suites in tests/ (their last line reads `N passed, N failed`) and then the sign-off, which holds every committed view equal to the one just built.
 
 ## Sign-off
 
@@ -75,6 +75,8 @@ doc/datasheets/NAME.md is the one-page datasheet of each cell, written by study/
 ## The 4-bit adder
 
 doc/adder4.md describes adder4, the 4-bit dual-rail ripple adder with output registers that proves the cells in a block, with its ports and its reset rule. `make netlists` writes its structural Verilog and SPICE netlists into blocks/ from the full adder mapping in proof/full_adder.map. `make proof` runs the mapping proof, which walks every sequence of input sets through one full adder and all 512 operand sets through the 4-bit adder and then compares both netlists with the proven mapping. Its last line reads `PROOF PASS` or `PROOF FAIL`, and `make test` runs it before the tests. `make reset` measures the adder's NULL latency at ss on the schematic netlist, from which the port table's RST time is taken.
+
+`make blocks` places and routes the static adder with OpenROAD from the scripts in flow/ and writes its GDS and abstract LEF with Magic into build/flow/adder4_static/. The routed adder is the library block that the sign-off's `routed` check runs the kit's DRC and LVS on. doc/adder4.md gives the flow's steps and the block's size.
 
 ## Layout
 

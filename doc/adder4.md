@@ -55,3 +55,52 @@ For one full adder it walks each of the 8 DATA values through all 13 orders in w
 For the 4-bit adder with its registers it applies all 512 operand sets in turn with a NULL wavefront between each pair. The input rails arrive and leave one at a time in an order drawn from a fixed seed, with a few gates firing in between. The registered result must equal X + Y + CI, the registers must hold while KI falls, and every gate must return to NULL. Every gate that moves must also be observed: held back, it must keep the outputs from completing.
 
 Each generated netlist is then read back and compared with the proven mapping rail by rail, with inverter pairs taken out, and driven through the same 512 wavefronts. The last line reads `PROOF PASS` or `PROOF FAIL` with the count of failures. `make test` runs the proof before the test suites and the sign-off.
+
+## Placement and routing
+
+`make blocks` places and routes adder4_static with OpenROAD from the generated Verilog and the committed LEF views, and Magic then writes the block's GDS and its abstract LEF. Each step is a short Tcl script in flow/ that reads the database of the step before it from build/flow/adder4_static/.
+
+| Step | Script | What it does |
+|---|---|---|
+| Floorplan | flow/floorplan.tcl | reads the kit's technology LEF and the library's LEF, makes rows of afra_site and the routing tracks of the technology LEF, and places the pins |
+| Taps | flow/tapcell.tcl | `tapcell -distance 15` with afra_tap as tap and row end |
+| Power | flow/pdn.tcl | Metal1 follow-pins on the cells' rails, Metal4 and Metal5 straps |
+| Placement | flow/place.tcl | global and detailed placement |
+| Fill | flow/fill.tcl | afra_fill_2 and afra_fill_1 in every gap, then writes 5_fill.def |
+| Tie distance | flow/check_taps.tcl | stops the flow where a point of a row lies more than 20 um from a tie in its own well |
+| Routing | flow/route.tcl | global and detailed routing on Metal2 to Metal5, and stops on any violation |
+| GDS | flow/gds.tcl | Magic reads the routed DEF with the cells' layouts and writes adder4_static.gds and adder4_static.lef |
+
+The routing tracks are those of the kit's technology LEF (Metal1 at 0.42 um horizontal, Metal2 at 0.48 um vertical, and so on up), on which every pin of the library has its access point. The power straps are 1.0 um wide at a 20.16 um pitch on Metal4 and Metal5, and the block's supply pins are the Metal5 straps. No strap runs on Metal2 or Metal3, because OpenROAD's detailed placer keeps a cell with Metal1 signal pins out from under a Metal2 strap. Inputs are placed on the left edge and outputs on the right, all on Metal3.
+
+| Item | Value |
+|---|---|
+| Die | 41.28 x 47.04 um |
+| Core | 31.68 x 33.60 um, 10 rows of 66 sites |
+| Logic cells | 30, 622.5 um² |
+| afra_tap (taps and row ends) | 32, 103.2 um² |
+| Fill cells | 114, 338.7 um² |
+| Utilisation of the core | 58.5% by the logic cells, 68% with the taps |
+| Detailed routing | no violation, 1475 um of wire on Metal2 and Metal3 |
+| Farthest point of a row from a tie in its own well | 7.41 um |
+
+These figures come from `make blocks` (build/flow/adder4_static/route.log) at the change that added the flow. Every step runs with one thread, and two runs gave the same DEF, netlist and LEF.
+
+In this run the router lands Via1 on the 0.16 um Metal1 fingers of the Z pins of all ten afra_th22n_1 registers and both RST inverters rather than on their pads. The kit's DRC on the routed GDS finds no violation there, so the pin shapes are unchanged.
+
+blocks/adder4_static.lef is the block's abstract, which Magic writes with every inner shape hidden under an obstruction. `make blocks` copies it from the build, and the sign-off holds it equal to the one just built. The routed block is the library block of signoff's `routed` check, which runs the kit's DRC and LVS on its GDS.
+
+## Gate-level simulation
+
+`make blocks` ends with `tclsh blocks/gatesim.tcl NETLIST [TOP] [RUNDIR]`, which simulates the routed netlist in Icarus Verilog with the cells' Verilog models and their typical delays. The testbench blocks/adder4_tb.v resets the adder at power-up, sets every register from 15 + 0 + 1 with KI high, and resets it again from that DATA with KI still high, so that only RST can clear the registers. It then applies all 512 operand sets, each as a DATA wavefront followed by a NULL wavefront, and compares each registered sum with X + Y + CI.
+
+| Error | Counted where |
+|---|---|
+| timeouts | the outputs are not complete, or not NULL, within 20 ns of simulated time, or not NULL after a reset |
+| sums | a complete result differs from X + Y + CI |
+| exclusion | both rails of an output are high |
+| rises | a rail rises while the inputs are NULL, or on the wrong side of the present DATA set |
+| falls | a rail falls while its DATA set is still applied |
+| unknown | a rail goes to x or z after the reset |
+
+The last line reads `GATESIM PASS 512 wavefronts` or `GATESIM FAIL` with the count of each kind, and a failure stops `make blocks`. The models carry no wire delays, so the simulation checks connectivity and function, not timing. tests/gatesim.test also runs the schematic netlist and three broken copies of the routed one, with bit 0's carry rails swapped, with one register's KI input cut, and with one register's RST tied low.
