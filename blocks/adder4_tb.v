@@ -73,6 +73,18 @@ module adder4_tb;
     return $sformatf("CO0,S0 %b,%b and CO1,S1 %b,%b", co0, s0, co1, s1);
   endfunction
 
+  // Drive x, y and ci onto the input rails as DATA
+  task automatic apply_data();
+    expected = x + y + ci;
+    data_phase = 1;
+    x1 = x;
+    x0 = ~x;
+    y1 = y;
+    y0 = ~y;
+    ci1 = ci;
+    ci0 = ~ci;
+  endtask
+
   task automatic wait_complete(output logic done);
     for (int count = 0; count < STEPS && !complete; count++)
       #(STEP);
@@ -137,14 +149,7 @@ module adder4_tb;
     ki = 1;
     #(GAP);
     {x, y, ci} = {4'd15, 4'd0, 1'b1};
-    expected = x + y + ci;
-    data_phase = 1;
-    x1 = x;
-    x0 = ~x;
-    y1 = y;
-    y0 = ~y;
-    ci1 = ci;
-    ci0 = ~ci;
+    apply_data();
     wait_complete(ok);
     if (!ok)
       fault(TIMEOUT, {"outputs not complete before reset, ", levels()});
@@ -169,14 +174,7 @@ module adder4_tb;
       // Request and apply DATA
       ki = 1;
       #(GAP);
-      expected = x + y + ci;
-      data_phase = 1;
-      x1 = x;
-      x0 = ~x;
-      y1 = y;
-      y0 = ~y;
-      ci1 = ci;
-      ci0 = ~ci;
+      apply_data();
       data_count++;
       wait_complete(ok);
       if (!ok)

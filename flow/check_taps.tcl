@@ -1,5 +1,7 @@
 # Tap distance check
 
+source [file join [file dirname [file normalize [info script]]] .. tech check_template.tcl]
+
 namespace eval afra_taps {
     variable step 0.01
     variable channel stdout
@@ -258,14 +260,14 @@ proc afra_taps::merge {rects} {
         return $rects
     }
     lassign [lindex $rects 0] left bottom right top
-    set area 0
+    set area 0.0
     foreach rect $rects {
         lassign $rect x0 y0 x1 y1
         set left [expr {min($left, $x0)}]
         set bottom [expr {min($bottom, $y0)}]
         set right [expr {max($right, $x1)}]
         set top [expr {max($top, $y1)}]
-        incr area [expr {($x1 - $x0) * ($y1 - $y0)}]
+        set area [expr {$area + ($x1 - $x0) * ($y1 - $y0)}]
     }
     set count [llength $rects]
     for {set i 0} {$i < $count} {incr i} {
@@ -277,7 +279,7 @@ proc afra_taps::merge {rects} {
             }
         }
     }
-    if {$area == ($right - $left) * ($top - $bottom)} {
+    if {abs($area - ($right - $left) * ($top - $bottom)) < 1e-9} {
         return [list [list $left $bottom $right $top]]
     }
     return $rects
@@ -290,78 +292,40 @@ proc afra_taps::read_mag {path} {
     if {![file isfile $path]} {
         fail "layout $path does not exist"
     }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
-    if {[string trim [lindex $lines 0]] ne "magic"} {
-        fail "layout $path is not a Magic layout (first line \"[lindex $lines 0]\")"
+    if {[catch {afra_check::read_mag $path} mag]} {
+        fail "layout $path: $mag"
     }
+    set found [dict get $mag rects]
 
-    set numerator 1
-    set denominator 1
-    set layer ""
-    set box {}
-    array set rects {nwell {} pwell {} ntie {} ptie {}}
-    set kinds {nwell nwell pwell pwell nsubdiff ntie nsubdiffcont ntie psubdiff ptie psubdiffcont ptie}
-    foreach line $lines {
-        if {[regexp {^magscale\s+(\S+)\s+(\S+)} $line -> numerator denominator]} {
-            if {![string is integer -strict $numerator] || ![string is integer -strict $denominator]
-                || $numerator <= 0 || $denominator <= 0} {
-                fail "layout $path: cannot parse \"$line\""
-            }
-        } elseif {[regexp {^<<\s*(\S+)\s*>>} $line -> layer]} {
-            continue
-        } elseif {[regexp {^rect\s} $line] && [dict exists $kinds $layer]} {
-            set coordinates [lrange $line 1 end]
-            if {[llength $coordinates] != 4 || [llength [lsearch -all -not -regexp $coordinates {^-?\d+$}]]} {
-                fail "layout $path: cannot parse \"$line\""
-            }
-            lappend rects([dict get $kinds $layer]) $coordinates
-        } elseif {[regexp {^string\s+FIXED_BBOX\s+(.*)$} $line -> coordinates]} {
-            if {[llength $coordinates] != 4 || [llength [lsearch -all -not -regexp $coordinates {^-?\d+$}]]} {
-                fail "layout $path: cannot parse \"$line\""
-            }
-            set box $coordinates
+    # Require both wells
+    foreach layer {nwell pwell} {
+        if {![dict exists $found $layer]} {
+            fail "layout $path has no << $layer >> rects"
         }
     }
-
-    # Require both wells and the cell box
-    foreach {kind name} {nwell nwell pwell pwell} {
-        if {![llength $rects($kind)]} {
-            fail "layout $path has no << $name >> rects"
-        }
-    }
-    if {![llength $box]} {
-        fail "layout $path has no FIXED_BBOX property"
-    }
-    lassign $box x0 y0 x1 y1
+    lassign [dict get $mag bbox] x0 y0 x1 y1
     if {$x1 <= $x0 || $y1 <= $y0} {
         fail "layout $path has an empty FIXED_BBOX"
     }
 
-    # Scale to microns
-    set scale [expr {0.01 * $numerator / $denominator}]
-    set layout [dict create box [scale_rect $box $scale]]
-    foreach kind {nwell pwell ntie ptie} {
-        set scaled {}
-        set list $rects($kind)
+    set layout [dict create box [snap_rect [dict get $mag bbox]]]
+    foreach {kind layers} {nwell nwell pwell pwell ntie {nsubdiff nsubdiffcont} ptie {psubdiff psubdiffcont}} {
+        set list {}
+        foreach layer $layers {
+            if {[dict exists $found $layer]} {
+                lappend list {*}[lmap rect [dict get $found $layer] {snap_rect $rect}]
+            }
+        }
         if {$kind in {ntie ptie}} {
             set list [merge $list]
         }
-        foreach rect $list {
-            lappend scaled [scale_rect $rect $scale]
-        }
-        dict set layout $kind $scaled
+        dict set layout $kind $list
     }
     return $layout
 }
 
-proc afra_taps::scale_rect {rect scale} {
-    set scaled {}
-    foreach value $rect {
-        lappend scaled [snap [expr {$value * $scale}]]
-    }
-    return $scaled
+proc afra_taps::snap_rect {rect} {
+    return [lmap value $rect {snap $value}]
 }
 
 # Place a master rect by the component origin and orientation
@@ -620,14 +584,11 @@ proc afra_taps::column {x y0 y1 ties} {
 }
 
 # Find the worst point of a set of well rects of one row and kind
-# Every rect is sampled at a pitch of at most one step. The distance to the
-# nearest tie changes by at most the change in x, so a span whose ends
-# bound it below the worst so far, or below the limit, is skipped. Returns
-# the worst {distance x y} and every point past the limit.
+# Every rect is sampled at a pitch of at most one step. Returns the worst
+# {distance x y} and every point past the limit.
 proc afra_taps::scan {pieces limit} {
     variable step
     set state [dict create best {-1.0 0 0} hits {} limit $limit]
-    set work {}
     foreach piece $pieces {
         lassign $piece x0 y0 x1 y1 ties
         if {![llength $ties]} {
@@ -639,43 +600,10 @@ proc afra_taps::scan {pieces limit} {
         }
         set kept [nearby [list $x0 $y0 $x1 $y1] $ties]
         set count [expr {max(1, int(ceil(($x1 - $x0) / $step - 1e-9)))}]
-        lappend work [list $x0 $x1 $y0 $y1 $kept $count]
-    }
-
-    # Sample ends and middles first to raise the worst so far early
-    set spans {}
-    foreach item $work {
-        lassign $item x0 x1 y0 y1 kept count
-        set values [dict create]
-        foreach k [lsort -unique -integer [list 0 [expr {$count / 2}] $count]] {
-            dict set values $k [sample state $item $k]
+        set item [list $x0 $x1 $y0 $y1 $kept $count]
+        for {set k 0} {$k <= $count} {incr k} {
+            sample state $item $k
         }
-        set middle [expr {$count / 2}]
-        if {$middle > 0} {
-            lappend spans [list $item 0 [dict get $values 0] $middle [dict get $values $middle]]
-        }
-        if {$count > $middle} {
-            lappend spans [list $item $middle [dict get $values $middle] $count [dict get $values $count]]
-        }
-    }
-
-    # Split spans until each is skipped or fully sampled
-    while {[llength $spans]} {
-        set span [lindex $spans end]
-        set spans [lrange $spans 0 end-1]
-        lassign $span item i di j dj
-        if {$j - $i < 2} {
-            continue
-        }
-        lassign $item x0 x1 - - - count
-        set length [expr {($x1 - $x0) * ($j - $i) / $count}]
-        set threshold [expr {min([lindex [dict get $state best] 0], $limit) - 1e-9}]
-        if {($di + $dj + $length) / 2.0 <= $threshold} {
-            continue
-        }
-        set m [expr {($i + $j) / 2}]
-        set dm [sample state $item $m]
-        lappend spans [list $item $i $di $m $dm] [list $item $m $dm $j $dj]
     }
     return [list [dict get $state best] [dict get $state hits]]
 }

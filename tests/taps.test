@@ -91,48 +91,6 @@ test column-crossing "the worst height of a column lies between a tie below and 
     afra_taps::column 3.0 0.0 4.0 {0.0 0.0 2.0 1.0 0.0 3.0 1.0 4.0}
 } -result {4.0625 2.75}
 
-# Sample every column of a set of pieces, as scan would without skipping
-proc full_scan {pieces} {
-    set best {-1.0 0 0}
-    foreach piece $pieces {
-        lassign $piece x0 y0 x1 y1 ties
-        set count [expr {max(1, int(ceil(($x1 - $x0) / $afra_taps::step - 1e-9)))}]
-        for {set k 0} {$k <= $count} {incr k} {
-            set x [expr {$k == $count ? $x1 : $x0 + ($x1 - $x0) * $k / $count}]
-            lassign [afra_taps::column $x $y0 $y1 [concat {*}$ties]] d2 y
-            if {sqrt($d2) > [lindex $best 0]} {
-                set best [list [expr {sqrt($d2)}] $x $y]
-            }
-        }
-    }
-    return $best
-}
-
-test scan-skips-safely "skipping columns finds the same worst as sampling every column" -body {
-    expr {srand(3)}
-    set misses {}
-    for {set trial 0} {$trial < 20} {incr trial} {
-        set ties {}
-        for {set t 0} {$t < 3} {incr t} {
-            set a [expr {rand() * 12}]
-            set b [expr {rand() * 6}]
-            lappend ties [list $a $b [expr {$a + 0.48}] [expr {$b + 0.52}]]
-        }
-        set pieces {}
-        set x 0.0
-        foreach width {1.44 0.96 0.48 2.88 1.92} {
-            lappend pieces [list $x 0.0 [expr {$x + $width}] 3.36 $ties]
-            set x [expr {$x + $width}]
-        }
-        set fast [lindex [afra_taps::scan $pieces 20] 0 0]
-        set full [lindex [full_scan $pieces] 0]
-        if {abs($fast - $full) > 1e-9} {
-            lappend misses "trial $trial: $fast against $full"
-        }
-    }
-    set misses
-} -result {}
-
 test inside-limit "taps 84 sites apart pass at 20 um" -body {
     lassign [run_check [file join $cases taps_inside.def]] code output
     list $code [last_line $output]

@@ -18,7 +18,7 @@ Every cell also has the supply ports VDD and VSS. doc/cells.md gives each cell's
 
 ## Set-up
 
-You need the IHP SG13G2 kit under `$PDK_ROOT` (the default is /opt/pdk), Magic 8.3, Netgen, KLayout, ngspice, OpenROAD, Icarus Verilog and tclsh on your path. Two commands build and check the library:
+You need the IHP SG13G2 kit under `$PDK_ROOT`, Magic 8.3, Netgen, KLayout, ngspice, OpenROAD, Icarus Verilog and tclsh on your path. Two commands build and check the library:
 
     make         # draws and characterises every cell and writes its views
     make test    # runs the tests and the sign-off
