@@ -113,7 +113,7 @@ FLOW_ENV := AFRA_BLOCK=$(BLOCK) AFRA_RUN=$(BLOCK_RUN) AFRA_NETLIST_DIR=build/blo
 	AFRA_SITES=66 AFRA_ROWS=10 AFRA_DENSITY=0.7
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-$(BLOCK_VIEWS) &: $(wildcard flow/*.tcl) tech/check_template.tcl build/blocks/$(BLOCK).v $(CELLS:%=lef/%.lef) lef/afra_site.lef \
+$(BLOCK_VIEWS) &: $(wildcard flow/*.tcl) build/blocks/$(BLOCK).v $(CELLS:%=lef/%.lef) lef/afra_site.lef \
 		lib/afra_tt_1p20V_25C.lib $(CELLS:%=build/mag/%.mag) \
 		blocks/adder4_tb.v blocks/gatesim.tcl $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
 	rm -rf $(BLOCK_RUN)
@@ -122,7 +122,6 @@ $(BLOCK_VIEWS) &: $(wildcard flow/*.tcl) tech/check_template.tcl build/blocks/$(
 		echo "flow: $$step"; \
 		$(FLOW_ENV) openroad -exit -no_init -no_splash -threads 1 flow/$$step.tcl \
 			> $(BLOCK_RUN)/$$step.log 2>&1 || { tail -n 30 $(BLOCK_RUN)/$$step.log; exit 1; }; \
-		if [ $$step = fill ]; then tclsh flow/check_taps.tcl $(BLOCK_RUN)/5_fill.def build/mag || exit 1; fi; \
 	done
 	echo "flow: gds"
 	$(FLOW_ENV) magic -dnull -noconsole -rcfile $(MAGICRC) flow/gds.tcl < /dev/null > $(BLOCK_RUN)/gds.log 2>&1

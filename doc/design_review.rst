@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below come from two design reviews of the plan: the first before any cell was drawn, the second from a reading of the plan and the specification after the repository was started. Each finding keeps the case that failed, its severity, the fix that the design now carries, and the test or run that covers it. Where the covering part is not built yet, the row says which part it comes with, and the part's row stays in signoff/pending until it passes.
+The findings below come from the design reviews of the plan and from the work on each part. The first review came before any cell was drawn, the second from a reading of the plan and the specification after the repository was started, and the fourth after the routed static adder had landed. Each finding keeps the case that failed, its severity, the fix that the design now carries, and the test or run that covers it. Where the covering part is not built yet, the row says which part it comes with, and the part's row stays in signoff/pending until it passes.
 
 First review
 ------------
@@ -29,7 +29,7 @@ First review
      - ``tapcell -distance 30`` left rows without taps and devices 30 to 60 um from a tie, and a P+ Activ near a row end failed NW.c.
      - blocking
      - ``tapcell -distance 15`` with afra_tap as tap and end cell; afra_tap's ties keep 0.24 um (NW.e) from its sides, which the template's tie procedure enforces.
-     - afra_tap passes signoff drc, signoff routed (DRC and LVS of the routed static adder, whose farthest row point lies 7.41 um from a tie), the flow's tie distance check in ``make blocks``, and tests/taps.test (inside-limit, outside-limit, limit-edge, hand-calculation, column-crossing, no-taps, order-wide-first, order-wide-last, gap-nwell, shared-nwell, and the bad-input cases).
+     - signoff drc (afra_tap and each row cell between taps) and signoff routed, which runs the kit's KLayout DRC decks and LVS on the routed static adder. The decks hold the latch-up rules LU.a (P+ Activ in an NWell to a tie in that well) and LU.b (N+ Activ to a substrate tie), each at 20 um (P14).
    * - DR4
      - A stand-in static adder at the slow corner needed 2.18 ns from DATA to the last register against a 2.0 ns half period.
      - blocking
@@ -84,7 +84,7 @@ First review
      - A gap between two cells of a tapless row cuts the row's well, and the fill cells came after the first block.
      - serious
      - afra_fill_1 and afra_fill_2 come with the first routed block, and filler_placement fills every gap.
-     - The fill cells pass signoff drc (each between taps), abutment, lvs and lef, and tests/template.test (filler-afra_fill_1, filler-afra_fill_2) holds their NWell, substrate and pSD band to the full width with no device. signoff routed runs DRC and LVS on the routed static adder, whose gaps filler_placement fills, and tests/taps.test (gap-nwell, gap-verdict) shows that the tie distance check counts only the ties of a well cut by a gap.
+     - The fill cells pass signoff drc (each between taps), abutment, lvs and lef, and tests/template.test (filler-afra_fill_1, filler-afra_fill_2) holds their NWell, substrate and pSD band to the full width with no device. signoff routed runs the kit's DRC decks and LVS on the routed static adder, whose gaps filler_placement fills. LU.a grows each NWell tie only inside its own well, so a well segment that a gap cuts off from its taps fails there (P14).
 
 Second review
 -------------
@@ -235,3 +235,25 @@ These cases came up while the static adder was placed and routed. Neither change
      - minor
      - None needed so far. The kit's DRC on the routed GDS finds no violation at these vias, so the pin shapes stay as drawn. They are to be mended, never the rule, if a later block shows one.
      - signoff routed (the kit's KLayout deck on the routed GDS).
+
+Fourth review
+-------------
+
+These findings came from the fourth review of the plan, after the routed static adder had landed. P14 removes a check of the project's own and changes no cell, layout or step that OpenROAD runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P14
+     - The flow ran its own tie distance check after the fill step (flow/check_taps.tcl, with tests/taps.test and 16 DEF cases in tests/cases), which stopped ``make blocks`` where a point of a row lay more than 20 um from a tie in its own well. signoff routed already runs the kit's DRC decks on the routed GDS, whose LU.a and LU.b rules judge the same distance, so the project repeated a check that the sign-off makes.
+     - minor
+     - The script, its call in the Makefile, its test suite and the cases that only it read are removed. The adder's flow table no longer lists the step.
+     - signoff routed (the kit's main and maximal KLayout DRC decks, LU.a and LU.b among them, on the routed static adder), signoff drc (each row cell between taps).
+
+P13 needs no change in the project. A random fault draw left afra_th22n_1 with its RST pull-up open, so that RST can no longer clear a register that holds DATA, and the hysteresis bench passed it because it holds RST low. signoff logic steps each extracted cell through every input vector and state, so RST raised from A = B = Z = 1 must give Z = 0 there, and signoff arcs simulates the clear arc again. A fault of this class that changes a cell's function is therefore judged by signoff logic. The fault was not planted in a layout and run through that check here, and no score row was added for it.

@@ -1,13 +1,0 @@
-VERSION 5.8 ;
-DIVIDERCHAR "/" ;
-BUSBITCHARS "[]" ;
-DESIGN taps_unplaced ;
-# A component without a location
-UNITS DISTANCE MICRONS 1000 ;
-DIEAREA ( 0 0 ) ( 1920 3360 ) ;
-ROW ROW_0 afra_site 0 0 N DO 4 BY 1 STEP 480 0 ;
-COMPONENTS 2 ;
-    - r0_tap_0 afra_tap + FIXED ( 0 0 ) N ;
-    - r0_1 afra_fill_2 + SOURCE DIST ;
-END COMPONENTS
-END DESIGN

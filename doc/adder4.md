@@ -67,7 +67,6 @@ Each generated netlist is then read back and compared with the proven mapping ra
 | Power | flow/pdn.tcl | Metal1 follow-pins on the cells' rails, Metal4 and Metal5 straps |
 | Placement | flow/place.tcl | global and detailed placement |
 | Fill | flow/fill.tcl | afra_fill_2 and afra_fill_1 in every gap, then writes 5_fill.def |
-| Tie distance | flow/check_taps.tcl | stops the flow where a point of a row lies more than 20 um from a tie in its own well |
 | Routing | flow/route.tcl | global and detailed routing on Metal2 to Metal5, and stops on any violation |
 | GDS | flow/gds.tcl | Magic reads the routed DEF with the cells' layouts and writes adder4_static.gds and adder4_static.lef |
 
@@ -82,13 +81,12 @@ The routing tracks are those of the kit's technology LEF (Metal1 at 0.42 um hori
 | Fill cells | 114, 338.7 um² |
 | Utilisation of the core | 58.5% by the logic cells, 68% with the taps |
 | Detailed routing | no violation, 1475 um of wire on Metal2 and Metal3 |
-| Farthest point of a row from a tie in its own well | 7.41 um |
 
 These figures come from `make blocks` (build/flow/adder4_static/route.log) at the change that added the flow. Every step runs with one thread, and two runs gave the same DEF, netlist and LEF.
 
 In this run the router lands Via1 on the 0.16 um Metal1 fingers of the Z pins of all ten afra_th22n_1 registers and both RST inverters rather than on their pads. The kit's DRC on the routed GDS finds no violation there, so the pin shapes are unchanged.
 
-blocks/adder4_static.lef is the block's abstract, which Magic writes with every inner shape hidden under an obstruction. `make blocks` copies it from the build, and the sign-off holds it equal to the one just built. The routed block is the library block of signoff's `routed` check, which runs the kit's DRC and LVS on its GDS.
+blocks/adder4_static.lef is the block's abstract, which Magic writes with every inner shape hidden under an obstruction. `make blocks` copies it from the build, and the sign-off holds it equal to the one just built. The routed block is the library block of signoff's `routed` check, which runs the kit's DRC and LVS on its GDS. The kit's DRC decks hold the latch-up rules LU.a and LU.b, so that check also judges the distance from every device to a well or substrate tie, and the flow has no tie distance step of its own.
 
 ## Gate-level simulation
 
