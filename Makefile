@@ -13,7 +13,7 @@ LIBS := afra_tt_1p20V_25C.lib afra_ss_1p08V_125C.lib
 
 .PHONY: all cells lef lib verilog benches datasheets doc netlists proof reset blocks test clean
 
-all: cells lef lib verilog benches datasheets doc netlists blocks
+all: cells lef lib verilog benches datasheets doc netlists blocks build/extracted/adder4_static.spice
 
 # layouts and LEF abstracts in build/
 cells: $(CELLS:%=build/mag/%.mag)
@@ -57,8 +57,12 @@ BENCH_SOURCES := benches/hysteresis.tcl char/model.tcl char/deck.tcl char/setup.
 build/benches/hysteresis_static.sp: $(BENCH_SOURCES)
 	tclsh benches/hysteresis.tcl deck $@
 
-benches: build/benches/hysteresis_static.sp
-	cp $< benches/hysteresis_static.sp
+# the wavefront deck, which the bench's run includes for each corner
+build/benches/wavefront_static.sp: benches/wavefront.tcl benches/reset.tcl $(BENCH_SOURCES) proof/netlist.tcl blocks/adder4_static.spice
+	tclsh benches/wavefront.tcl deck static $@
+
+benches: build/benches/hysteresis_static.sp build/benches/wavefront_static.sp
+	cp build/benches/hysteresis_static.sp build/benches/wavefront_static.sp benches/
 
 # spec table of the hysteresis bench on the extracted netlists; the bench
 # takes its limits from the committed Liberty
@@ -100,7 +104,7 @@ netlists: $(NETLISTS)
 proof: $(NETLISTS)
 	tclsh proof/prove.tcl $(MAPPING) $(NETLISTS)
 
-# NULL latency of the schematic adder at ss, for the reset rule
+# NULL latency of the schematic adder at ss, beside the extracted one
 reset: $(NETLISTS)
 	tclsh benches/reset.tcl ss
 
@@ -133,8 +137,13 @@ $(BLOCK_VIEWS) &: $(wildcard flow/*.tcl) build/blocks/$(BLOCK).v $(CELLS:%=lef/%
 blocks: $(BLOCK_VIEWS)
 	cp $(BLOCK_RUN)/$(BLOCK).lef blocks/$(BLOCK).lef
 
+# the routed block's netlist with parasitics, for the wavefront bench
+build/extracted/$(BLOCK).spice: $(BLOCK_RUN)/$(BLOCK).gds blocks/$(BLOCK).spice $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
+	signoff extract signoff/afra.toml $(BLOCK)
+
 # tests, then the sign-off on the fresh build
-test: cells build/doc/cells.md $(LIBS:%=build/lib/%) build/verilog/stamp build/benches/hysteresis_static.sp build/datasheets/stamp $(NETLISTS) $(BLOCK_VIEWS)
+test: cells build/doc/cells.md $(LIBS:%=build/lib/%) build/verilog/stamp build/benches/hysteresis_static.sp \
+		build/benches/wavefront_static.sp build/datasheets/stamp $(NETLISTS) $(BLOCK_VIEWS) build/extracted/$(BLOCK).spice
 	tclsh proof/prove.tcl $(MAPPING) $(NETLISTS)
 	tclsh tests/all.tcl
 	signoff run signoff/afra.toml

@@ -200,9 +200,6 @@ proc afra_reset::evaluate {path vectors ports vdd} {
 
 proc afra_reset::run {root corner_name {dir ""}} {
     set corner [afra_setup::corner $corner_name]
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
     set netlist [file join $root build blocks adder4_static.spice]
     if {![file exists $netlist]} {
         error "no netlist $netlist; make netlists writes it"
@@ -213,10 +210,7 @@ proc afra_reset::run {root corner_name {dir ""}} {
     }
     file mkdir $dir
     file delete [file join $dir $afra_reset::data]
-    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
-    set chan [open [file join $dir .spiceinit] a]
-    puts $chan "set num_threads=1"
-    close $chan
+    afra_deck::spiceinit $dir
     lassign [deck $netlist $cells $corner] text vectors ports
     set chan [open [file join $dir adder_reset.sp] w]
     puts -nonewline $chan $text

@@ -191,14 +191,7 @@ proc afra_char::submit {name lines expected callback} {
     file delete -force $dir
     file mkdir $dir
     afra_deck::write [file join $dir deck.sp] $lines
-    set init [file join $::env(PDK_ROOT) $::env(PDK) libs.tech ngspice .spiceinit]
-    if {![file exists $init]} {
-        error "no .spiceinit in the kit at $init"
-    }
-    file copy -force $init [file join $dir .spiceinit]
-    set chan [open [file join $dir .spiceinit] a]
-    puts $chan "set num_threads=1"
-    close $chan
+    afra_deck::spiceinit $dir
     afra_char::queue_run $name $dir $expected $callback
 }
 

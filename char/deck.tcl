@@ -9,6 +9,21 @@ proc afra_deck::format_number {value} {
     return [format %.6g $value]
 }
 
+# Copy the kit's .spiceinit into a run folder, with one ngspice thread
+proc afra_deck::spiceinit {dir} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set init [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    if {![file exists $init]} {
+        error "no .spiceinit in the kit at $init"
+    }
+    file copy -force $init [file join $dir .spiceinit]
+    set chan [open [file join $dir .spiceinit] a]
+    puts $chan "set num_threads=1"
+    close $chan
+}
+
 # Deck header: models, the extracted cell, supplies and input sources
 #
 # Every input is a PWL source whose corner times, ramps and levels are

@@ -34,7 +34,7 @@ First review
      - A stand-in static adder at the slow corner needed 2.18 ns from DATA to the last register against a 2.0 ns half period.
      - blocking
      - A 6 ns period at tt and 10 ns at ss, the kit adder at the same period, and the bench prints the slowest latency.
-     - Comes with the wavefront bench.
+     - wavefront_static at tt and ss, whose first wavefront is 15 + 0 + 1. The extracted static adder's slowest latency was 2.73 ns from DATA and 3.37 ns from NULL at ss against a 5 ns half period. tests/wavefront.test (data-just-in-time, data-too-late) holds a rail that completes 1 ps after the check to an error, and latency-against-liberty holds the first wavefront's simulated latencies at tt within 10% of the Liberty's path with the extracted wiring. The kit adder comes with its own issue.
    * - DR5
      - The skew sweep as sized and eight wavefront runs filled the whole sign-off budget.
      - blocking
@@ -109,7 +109,7 @@ These cases came from reading the plan and the specification. The parts they con
      - Only the output registers reset. If RST is released before NULL has rippled through the adder's threshold gates (up to 3.2 ns at ss), a register whose rail is still high sets with KI = 1 and the block emits false DATA.
      - serious
      - RST must stay high, with every input at NULL, until NULL has passed the whole adder; the port table states that time at ss, and the wavefront bench adds a reset from DATA with KI = 1.
-     - doc/adder4.md gives 4.0 ns at ss from ``make reset``, a schematic run from 15 + 0 + 1 that measured 2.20 ns and in which a release 100 ps after the NULL edge set five registers again; tests/reset.test holds that latency to the ss Liberty's path within 15%, and tests/proof.test (early-release) shows a register free to set one gate level early. The figure from the extracted adder and the wavefront bench's reset come with the extracted static adder.
+     - wavefront_static at tt and ss resets the extracted adder from 15 + 0 + 1 with KI high and holds it to no rail above 10% of VDD for a period after the release. doc/adder4.md gives 4.5 ns at ss from the extracted adder's 2.80 ns (W1). tests/wavefront.test (early-case-fails) runs a copy of the deck that releases RST 0.2 ns after NULL and requires the registers that set again, and tests/reset.test and tests/proof.test (early-release) keep the schematic run and the proof's case.
 
 Layout of afra_th34w2s_1
 ------------------------
@@ -235,6 +235,31 @@ These cases came up while the static adder was placed and routed. Neither change
      - minor
      - None needed so far. The kit's DRC on the routed GDS finds no violation at these vias, so the pin shapes stay as drawn. They are to be mended, never the rule, if a later block shows one.
      - signoff routed (the kit's KLayout deck on the routed GDS).
+
+Extracted static adder
+----------------------
+
+These cases came up while the routed static adder was extracted and driven through its wavefront bench. W1 changes the adder's reset rule, W2 the way the bench takes its period, and neither changes a cell or the routed block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The reset rule of 4.0 ns came from a schematic run that measured 2.20 ns at ss (P9). The extracted adder, with wiring and real driving inverters, took 2.80 ns at ss from 15 + 0 + 1 to the last gate output below 10% of VDD with RST raised and KI high, which left 1.1 ns to the old rule.
+     - minor
+     - The rule is 4.5 ns, 1.5 times the extracted latency rounded up to the next 0.5 ns. The bench holds RST that long after a tenth DATA set, so that wavefronts 2 to 9 keep only the protocol's edges for the supply figures, and counts any rail above 10% of VDD in the period after the release, whether it set again or was never cleared.
+     - wavefront_static at tt and ss (reset_null_ps and reset_margin_ps), tests/wavefront.test (reset-sets-again, reset-never-cleared, reset-at-limit, reset-latency, early-case-fails).
+   * - W2
+     - signoff refuses a second ``[[corner]]`` entry that adds ``params`` to a corner of the locked specification ("corner tt is an included file's: lib, extra_lib and rcx may be added to it, but not params"), so a deck bench cannot take a period for each corner.
+     - minor
+     - benches/wavefront.tcl holds the period (6 ns at tt, 10 ns at ss) and runs as a command bench. For each corner it writes a deck that includes signoff's header and netlist, ``.param period`` and the committed deck, and it refuses a corner that it has no period for.
+     - wavefront_static (period_ns at each corner), tests/wavefront.test (unknown-corner, run-outside-signoff, run-bad-supply).
 
 Fourth review
 -------------

@@ -5,6 +5,8 @@ namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches reset.tcl]
+source [file join $root tests waves.tcl]
+source [file join $root tests paths.tcl]
 
 # Keep scratch files out of the work tree
 configure {*}$argv
@@ -40,51 +42,9 @@ proc falling {at} {
     return [list 0 $vdd $at $vdd [expr {$at + 100e-12}] 0 16e-9 0]
 }
 
-# Write waves as wrdata does, on the union of their times
-proc write_waves {waves {name waves.dat}} {
-    global vectors
-    set times {}
-    dict for {vector points} $waves {
-        foreach {time value} $points {
-            lappend times $time
-        }
-    }
-    set times [lsort -real -unique $times]
-    set lines [list "time [join $vectors { }]"]
-    foreach time $times {
-        set line [format %.6e $time]
-        foreach vector $vectors {
-            set points [dict get $waves $vector]
-            set previous_time 0
-            set previous_value [lindex $points 1]
-            set value $previous_value
-            foreach {t v} $points {
-                if {$t >= $time} {
-                    if {$t == $previous_time} {
-                        set value $v
-                    } else {
-                        set value [expr {$previous_value + ($v - $previous_value) * ($time - $previous_time) / ($t - $previous_time)}]
-                    }
-                    break
-                }
-                set previous_time $t
-                set previous_value $v
-                set value $v
-            }
-            append line " " [format %.6e $value]
-        }
-        lappend lines $line
-    }
-    set path [makeFile {} $name]
-    set chan [open $path w]
-    puts $chan [join $lines \n]
-    close $chan
-    return $path
-}
-
 proc evaluate {waves} {
     global vectors ports vdd
-    afra_reset::evaluate [write_waves $waves] $vectors $ports $vdd
+    afra_reset::evaluate [write_waves $waves $vectors] $vectors $ports $vdd
 }
 
 test good-run "a clean run has no error and holds the late copy" -body {
@@ -148,7 +108,7 @@ test missing-waves "a missing output file is refused" -body {
 } -returnCodes error -match glob -result {no simulation output *none.dat}
 
 test garbled-waves "a garbled line is refused" -body {
-    set path [write_waves [good_waves] garbled.dat]
+    set path [write_waves [good_waves] $vectors garbled.dat]
     set chan [open $path a]
     puts $chan "1.7e-08 x"
     close $chan
@@ -156,7 +116,7 @@ test garbled-waves "a garbled line is refused" -body {
 } -returnCodes error -match glob -result {*garbled.dat line *: 2 fields, not *}
 
 test missing-vector "an output without an inner rail is refused" -body {
-    afra_reset::evaluate [write_waves [good_waves]] [concat $vectors v(xlate.co1_9)] $ports $vdd
+    afra_reset::evaluate [write_waves [good_waves] $vectors] [concat $vectors v(xlate.co1_9)] $ports $vdd
 } -returnCodes error -match glob -result {*has no column v(xlate.co1_9)}
 
 test deck-unknown-port "a netlist port that the deck cannot drive is refused" -body {
@@ -169,50 +129,6 @@ test deck-unknown-port "a netlist port that the deck cannot drive is refused" -b
     close $chan
     afra_reset::deck $path {} [afra_setup::corner ss]
 } -returnCodes error -match glob -result {*adder4_static.spice: port TE of adder4_static is neither an operand, KI, RST, an output nor a supply}
-
-# Liberty delay of one arc, interpolated between the table's points
-proc interpolate {library node slew load} {
-    set table [afra_lib::table $library $node arc]
-    set x [expr {$slew / [dict get $library units time]}]
-    set y [expr {$load / [dict get $library units capacitance]}]
-    set corners {}
-    foreach axis {1 2} target [list $x $y] {
-        set points [dict get $table index_$axis]
-        for {set index 0} {$index < [llength $points] - 2} {incr index} {
-            if {$target <= [lindex $points $index+1]} break
-        }
-        set low [lindex $points $index]
-        set high [lindex $points $index+1]
-        lappend corners $index [expr {($target - $low) / ($high - $low)}]
-    }
-    lassign $corners row u column v
-    set rows [dict get $table rows]
-    set value [expr {(1 - $u) * (1 - $v) * [lindex $rows $row $column]
-        + (1 - $u) * $v * [lindex $rows $row $column+1]
-        + $u * (1 - $v) * [lindex $rows $row+1 $column]
-        + $u * $v * [lindex $rows $row+1 $column+1]}]
-    return [expr {$value * [dict get $library units time]}]
-}
-
-proc pin_capacitance {library cell name} {
-    foreach pin [afra_lib::children [dict get $library cells $cell] pin] {
-        if {[lindex [dict get $pin arguments] 0] eq $name} {
-            return [expr {[afra_lib::attribute $pin capacitance] * [dict get $library units capacitance]}]
-        }
-    }
-    error "no pin $name on $cell"
-}
-
-# Delay and output slew of one arc of Z
-proc arc {library cell input edge slew load} {
-    set output [afra_hysteresis::output_pin $cell $library]
-    foreach timing [afra_lib::children $output timing] {
-        if {[afra_lib::attribute $timing related_pin] ne $input} continue
-        return [list [interpolate $library [afra_lib::item $timing group cell_$edge] $slew $load] \
-            [interpolate $library [afra_lib::item $timing group ${edge}_transition] $slew $load]]
-    }
-    error "no arc from $input on $cell"
-}
 
 # The NULL of 15 + 0 + 1 falls through the 1-rail carries of bits 0 to
 # 3 and then the 0-rail sum of bit 3. Summing the ss Liberty's delays

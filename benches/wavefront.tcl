@@ -1,0 +1,559 @@
+#!/usr/bin/env tclsh
+# Adder wavefront bench
+
+set wavefront_dir [file dirname [file normalize [info script]]]
+source [file join $wavefront_dir reset.tcl]
+
+namespace eval afra_wavefront {
+    # The locked corners carry no period, so the bench holds it here.
+    variable periods {tt 6e-9 ss 10e-9}
+
+    variable ramp $afra_hysteresis::ramp
+    variable load 23.4e-15
+    variable step 5e-12
+    variable bits 4
+    variable count 9
+    variable seed 1913
+    variable power_up 1e-9
+    variable start 2e-9
+
+    # RST is held this long after NULL is applied, from the extracted
+    # adder's NULL latency at ss with a margin (doc/adder4.md)
+    variable reset_time 4.5e-9
+
+    variable driver afra_inv_1
+    variable data wavefront.dat
+    variable report_name wavefront.steps
+}
+
+proc afra_wavefront::top {style} {
+    if {![regexp {^[a-z]+$} $style]} {
+        error "style '$style' is not a lower-case word such as static"
+    }
+    return adder4_$style
+}
+
+# Operands of every wavefront as {X Y CI}, a full ripple first
+proc afra_wavefront::operands {} {
+    variable count; variable seed; variable bits
+    set result [list [list [expr {(1 << $bits) - 1}] 0 1]]
+    expr {srand($seed)}
+    while {[llength $result] < $count} {
+        lappend result [list [expr {int(rand() * (1 << $bits))}] [expr {int(rand() * (1 << $bits))}] \
+            [expr {int(rand() * 2)}]]
+    }
+    return $result
+}
+
+# Times are {offset periods}, that is offset + periods x period.
+# Each step runs from its own time to the next step's; the reset step
+# follows a tenth DATA set of 15 + 0 + 1 with KI held high.
+proc afra_wavefront::schedule {} {
+    variable start; variable reset_time
+    set sets [operands]
+    set steps {}
+    set number 0
+    foreach set $sets {
+        set at $number
+        incr number
+        lappend steps [dict create kind data number $number operands $set at [list $start $at] \
+            until [list $start [expr {$at + 0.5}]]]
+        lappend steps [dict create kind null number $number at [list $start [expr {$at + 0.5}]] \
+            until [list $start [expr {$at + 1.0}]]]
+    }
+    set at $number
+    incr number
+    lappend steps [dict create kind data number $number operands [lindex $sets 0] at [list $start $at] \
+        until [list $start [expr {$at + 0.5}]]]
+    lappend steps [dict create kind reset number $number at [list $start [expr {$at + 0.5}]] \
+        release [list [expr {$start + $reset_time}] [expr {$at + 0.5}]] \
+        until [list [expr {$start + $reset_time}] [expr {$at + 1.5}]]]
+    return $steps
+}
+
+proc afra_wavefront::seconds {time period} {
+    lassign $time offset periods
+    return [expr {$offset + $periods * $period}]
+}
+
+proc afra_wavefront::later {time delay} {
+    lassign $time offset periods
+    return [list [expr {$offset + $delay}] $periods]
+}
+
+# A time as the deck writes it, in terms of .param period
+proc afra_wavefront::expression {time} {
+    lassign $time offset periods
+    if {$periods == 0} {
+        return [afra_deck::format_number $offset]
+    }
+    return "{[afra_deck::format_number $offset]+[afra_deck::format_number $periods]*period}"
+}
+
+# Levels of the input rails for a DATA set, by port
+proc afra_wavefront::input_levels {operands} {
+    variable bits
+    lassign $operands x y carry
+    set levels [dict create CI0 [expr {!$carry}] CI1 $carry]
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        foreach name {X Y} value [list $x $y] {
+            set one [expr {($value >> $bit) & 1}]
+            dict set levels "${name}0\[$bit\]" [expr {!$one}]
+            dict set levels "${name}1\[$bit\]" $one
+        }
+    }
+    return $levels
+}
+
+# Levels of the registered outputs for a DATA set, by port
+proc afra_wavefront::output_levels {operands} {
+    variable bits
+    lassign $operands x y carry
+    set sum [expr {$x + $y + $carry}]
+    set levels [dict create]
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set one [expr {($sum >> $bit) & 1}]
+        dict set levels "S0\[$bit\]" [expr {!$one}]
+        dict set levels "S1\[$bit\]" $one
+    }
+    set carry_out [expr {($sum >> $bits) & 1}]
+    dict set levels CO0 [expr {!$carry_out}]
+    dict set levels CO1 $carry_out
+    return $levels
+}
+
+# Source points of an input rail, KI or RST over the whole schedule
+proc afra_wavefront::points {port steps} {
+    variable ramp; variable power_up
+    set high "{vdd}"
+    if {$port eq "RST"} {
+        set points [list 0 $high [afra_deck::format_number $power_up] $high \
+            [afra_deck::format_number [expr {$power_up + $ramp}]] 0]
+    } else {
+        set points {0 0}
+    }
+    set level 0
+    foreach step $steps {
+        set at [dict get $step at]
+        switch -- [dict get $step kind] {
+            data {
+                if {$port eq "KI"} {
+                    set next 1
+                } elseif {$port eq "RST"} {
+                    set next 0
+                } else {
+                    set next [dict get [input_levels [dict get $step operands]] $port]
+                }
+            }
+            null {
+                set next 0
+            }
+            reset {
+                set next [expr {$port eq "KI" || $port eq "RST"}]
+            }
+        }
+        if {$next != $level} {
+            lappend points [expression $at] [expr {$level ? $high : 0}] \
+                [expression [later $at $ramp]] [expr {$next ? $high : 0}]
+            set level $next
+        }
+        if {$port eq "RST" && [dict get $step kind] eq "reset"} {
+            set release [dict get $step release]
+            lappend points [expression $release] $high [expression [later $release $ramp]] 0
+            set level 0
+        }
+    }
+    return $points
+}
+
+proc afra_wavefront::ports {style root} {
+    set top [top $style]
+    set path [file join $root blocks $top.spice]
+    return [dict get [afra_netlist::read_spice $path $top $root] ports]
+}
+
+# Vectors that the deck writes, in its order
+proc afra_wavefront::vectors {ports} {
+    set result {}
+    foreach port [afra_reset::outputs $ports] {
+        lappend result "v([afra_reset::node $port])"
+    }
+    foreach rail [afra_reset::inner_rails] {
+        lappend result "v(xadder.$rail)"
+    }
+    lappend result "i(vadder)"
+    return $result
+}
+
+# The deck the run includes after the models, vdd, the cells and
+# .param period
+proc afra_wavefront::deck {style root} {
+    variable load; variable step; variable data; variable driver
+    set top [top $style]
+    set steps [schedule]
+    set ports [ports $style $root]
+    set driver_ports [afra_netlist::cell_ports $root $driver]
+    if {$driver_ports ne {A Z VDD VSS}} {
+        error "$driver has ports $driver_ports, not A Z VDD VSS"
+    }
+    set lines {}
+    lappend lines "* wavefront_$style: $top through [llength [operands]] DATA and NULL wavefronts and a reset from DATA"
+    lappend lines "* Written by benches/wavefront.tcl (make benches); change the generator, not this file."
+    lappend lines "* The run defines period and vdd and includes the models and cells before this deck."
+    lappend lines "* Operands X + Y + CI: [join [lmap set [operands] {join $set { + }}] {, }]"
+    lappend lines ""
+    lappend lines "vss vss 0 0"
+    lappend lines "vadder vdd_adder 0 {vdd}"
+    lappend lines "vdrive vdd_drive 0 {vdd}"
+
+    # inputs through inverter pairs on the drivers' supply
+    lappend lines "" "* inputs, KI and RST through $driver pairs on their own supply"
+    set nodes {}
+    foreach port $ports {
+        switch -regexp -- $port {
+            {^VDD$} {
+                lappend nodes vdd_adder
+            }
+            {^VSS$} {
+                lappend nodes vss
+            }
+            default {
+                set node [afra_reset::node $port]
+                lappend nodes $node
+                if {$port in [afra_reset::outputs $ports]} continue
+                if {$port ni {KI RST} && ![dict exists [input_levels {0 0 0}] $port]} {
+                    error "port $port of $top is neither an operand, KI, RST, an output nor a supply"
+                }
+                lappend lines {*}[afra_hysteresis::wrap "v$node source_$node 0" [points $port $steps]]
+                lappend lines "xdrive_${node}_a source_$node drive_$node vdd_drive vss $driver"
+                lappend lines "xdrive_${node}_b drive_$node $node vdd_drive vss $driver"
+            }
+        }
+    }
+
+    # the adder on its own supply, with a load on every output
+    lappend lines "" "* $top on its own supply"
+    lappend lines "xadder [join $nodes { }] $top"
+    foreach port [afra_reset::outputs $ports] {
+        lappend lines "cload_[afra_reset::node $port] [afra_reset::node $port] 0 [afra_deck::format_number $load]"
+    }
+
+    set stop [later [dict get [lindex $steps end] until] 0.1e-9]
+    set format_step [afra_deck::format_number $step]
+    lappend lines "" ".tran $format_step [expression $stop] 0 $format_step"
+    lappend lines ".control"
+    lappend lines "run"
+    lappend lines "set wr_singlescale"
+    lappend lines "set wr_vecnames"
+    lappend lines "wrdata $data [join [vectors $ports] { }]"
+    lappend lines ".endc"
+    return [join $lines \n]\n
+}
+
+# Time from a reference to the last crossing of a level, upward for
+# rise and downward for fall, before a window's end; empty where the
+# wave ends on the other side of the level
+proc afra_wavefront::crossing {times values from to level sense} {
+    set sign [expr {$sense eq "rise" ? 1.0 : -1.0}]
+    if {$sign * ([afra_hysteresis::value_at $times $values $to] - $level) < 0} {
+        return ""
+    }
+    set crossing $from
+    set t0 $from
+    set v0 [expr {$sign * ([afra_hysteresis::value_at $times $values $from] - $level)}]
+    set first [lsearch -sorted -real -bisect $times $from]
+    for {set index [expr {$first + 1}]} {$index <= [llength $times]} {incr index} {
+        if {$index == [llength $times] || [lindex $times $index] >= $to} {
+            set t1 $to
+            set v1 [expr {$sign * ([afra_hysteresis::value_at $times $values $to] - $level)}]
+        } else {
+            set t1 [lindex $times $index]
+            set v1 [expr {$sign * ([lindex $values $index] - $level)}]
+        }
+        if {$v0 < 0 && $v1 >= 0} {
+            set crossing [expr {$t0 + ($t1 - $t0) * (-$v0) / ($v1 - $v0)}]
+        }
+        if {$t1 >= $to} break
+        set t0 $t1
+        set v0 $v1
+    }
+    return [expr {$crossing - $from}]
+}
+
+# Judge the waves of one run: a dict of errors, steps and figures
+proc afra_wavefront::evaluate {path ports period vdd} {
+    variable ramp
+    set vectors [vectors $ports]
+    set waves [afra_hysteresis::read_waves $path $vectors]
+    set times [dict get $waves time]
+    set high [expr {0.9 * $vdd}]
+    set low [expr {0.1 * $vdd}]
+    set outputs [afra_reset::outputs $ports]
+    set errors {}
+    set results {}
+    foreach step [schedule] {
+        set kind [dict get $step kind]
+        set number [dict get $step number]
+        set at [seconds [dict get $step at] $period]
+        set until [seconds [dict get $step until] $period]
+        set edge [expr {$at + $ramp / 2}]
+        set latency ""
+        set slowest ""
+        set margin ""
+        switch -- $kind {
+            data {
+                set want [output_levels [dict get $step operands]]
+                foreach port $outputs {
+                    set wave [dict get $waves "v([afra_reset::node $port])"]
+                    if {[dict get $want $port]} {
+                        set value [afra_hysteresis::value_at $times $wave $until]
+                        if {$value < $high} {
+                            lappend errors "DATA $number: $port is [format %.3f $value] V at the check, not above 90% of VDD"
+                            continue
+                        }
+                        set delay [crossing $times $wave $edge $until $high rise]
+                    } else {
+                        lassign [afra_hysteresis::extremes $times $wave $at $until] least greatest
+                        if {$greatest > $low} {
+                            lappend errors "DATA $number: $port reaches [format %.3f $greatest] V and must stay below 10% of VDD"
+                        }
+                        continue
+                    }
+                    if {$latency eq "" || $delay > $latency} {
+                        set latency $delay
+                        set slowest $port
+                    }
+                }
+            }
+            null {
+                foreach port $outputs {
+                    set wave [dict get $waves "v([afra_reset::node $port])"]
+                    set value [afra_hysteresis::value_at $times $wave $until]
+                    if {$value > $low} {
+                        lappend errors "NULL $number: $port is [format %.3f $value] V at the check, not below 10% of VDD"
+                        continue
+                    }
+                    set delay [crossing $times $wave $edge $until $low fall]
+                    if {$latency eq "" || $delay > $latency} {
+                        set latency $delay
+                        set slowest $port
+                    }
+                }
+            }
+            reset {
+                # the gates' own NULL latency, which the reset time must exceed
+                set release [seconds [dict get $step release] $period]
+                foreach rail [afra_reset::inner_rails] {
+                    set delay [crossing $times [dict get $waves "v(xadder.$rail)"] $edge $release $low fall]
+                    if {$delay eq ""} {
+                        set latency ""
+                        set slowest "$rail, still above 10% of VDD at the release"
+                        break
+                    }
+                    if {$latency eq "" || $delay > $latency} {
+                        set latency $delay
+                        set slowest $rail
+                    }
+                }
+                foreach port $outputs {
+                    lassign [afra_hysteresis::extremes $times [dict get $waves "v([afra_reset::node $port])"] $release $until] least greatest
+                    if {$greatest > $low} {
+                        lappend errors "reset: $port reaches [format %.3f $greatest] V in the period after RST falls"
+                    }
+                }
+                set until $release
+            }
+        }
+        if {$latency ne ""} {
+            set margin [expr {$until - $edge - $latency}]
+        }
+        lappend results [dict create kind $kind number $number latency $latency slowest $slowest margin $margin]
+    }
+    return [dict create errors $errors steps $results]
+}
+
+# Figures of an evaluation, as name = value lines
+proc afra_wavefront::figures {evaluation period} {
+    set lines [list "errors = [llength [dict get $evaluation errors]]" \
+        "period_ns = [format %.1f [expr {$period * 1e9}]]"]
+    set least [dict create data "" null "" reset ""]
+    foreach result [dict get $evaluation steps] {
+        set kind [dict get $result kind]
+        set latency [dict get $result latency]
+        if {$latency eq ""} continue
+        set name [expr {$kind eq "reset" ? "reset_null_ps" : "${kind}_ps_[dict get $result number]"}]
+        lappend lines "$name = [format %.1f [expr {$latency * 1e12}]]"
+        set margin [dict get $result margin]
+        if {[dict get $least $kind] eq "" || $margin < [dict get $least $kind]} {
+            dict set least $kind $margin
+        }
+    }
+    foreach kind {data null reset} {
+        if {[dict get $least $kind] ne ""} {
+            lappend lines "${kind}_margin_ps = [format %.1f [expr {[dict get $least $kind] * 1e12}]]"
+        }
+    }
+    return $lines
+}
+
+# One line a step, for the report beside the waves
+proc afra_wavefront::report_lines {evaluation} {
+    set lines {}
+    foreach result [dict get $evaluation steps] {
+        set latency [dict get $result latency]
+        set text [expr {$latency eq "" ? "no latency" : [format "%7.1f ps, margin %7.1f ps" \
+            [expr {$latency * 1e12}] [expr {[dict get $result margin] * 1e12}]]}]
+        lappend lines [format "%-5s %2d  %s  slowest %s" [dict get $result kind] [dict get $result number] \
+            $text [dict get $result slowest]]
+    }
+    foreach error [dict get $evaluation errors] {
+        lappend lines "error: $error"
+    }
+    return $lines
+}
+
+proc afra_wavefront::period {corner} {
+    variable periods
+    if {![dict exists $periods $corner]} {
+        error "corner '$corner' has no wavefront period; the bench knows [join [dict keys $periods] { and }]"
+    }
+    return [dict get $periods $corner]
+}
+
+# Run ngspice in a folder on a deck that includes the committed one
+proc afra_wavefront::simulate {dir deck header netlist period title} {
+    foreach file [list $deck $header $netlist] {
+        if {![file exists $file]} {
+            error "no file $file"
+        }
+    }
+    file mkdir $dir
+    file delete [file join $dir $afra_wavefront::data]
+    afra_deck::spiceinit $dir
+    set chan [open [file join $dir run.sp] w]
+    puts $chan "* $title"
+    puts $chan ".include [file normalize $header]"
+    puts $chan ".include [file normalize $netlist]"
+    puts $chan ".param period=[afra_deck::format_number $period]"
+    puts $chan ".include [file normalize $deck]"
+    puts $chan ".end"
+    close $chan
+    set log [file join $dir ngspice.log]
+    if {[catch {exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 sh -c "cd '$dir' && ngspice -b run.sp > ngspice.log 2>&1"}]} {
+        error "ngspice failed; see $log"
+    }
+    set chan [open $log r]
+    set text [read $chan]
+    close $chan
+    if {[regexp -line {^.*(Error|error:|aborted|Timestep too small).*$} $text line]} {
+        error "ngspice reported '[string trim $line]'; see $log"
+    }
+    return [file join $dir $afra_wavefront::data]
+}
+
+# Probed nets that a netlist's subcircuit lacks. An extraction whose
+# match failed names only the nets labelled in the top cell, and
+# ngspice would find that out only after the whole transient.
+proc afra_wavefront::missing_nets {netlist top nets} {
+    if {![file exists $netlist]} {
+        error "no netlist $netlist"
+    }
+    set chan [open $netlist r]
+    set text [read $chan]
+    close $chan
+    set inside 0
+    set found 0
+    set names [dict create]
+    foreach line [split [string map [list "\n+" " "] $text] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $top}]
+            set found [expr {$found || $inside}]
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || [string match {\**} $first]} continue
+        foreach word [lrange $words 1 end] {
+            dict set names $word 1
+        }
+    }
+    if {!$found} {
+        error "$netlist holds no subcircuit $top"
+    }
+    return [lmap net $nets {expr {[dict exists $names $net] ? [continue] : $net}}]
+}
+
+# The bench as signoff's command: one run at SIGNOFF_CORNER
+proc afra_wavefront::run {style root} {
+    variable report_name
+    foreach name {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "$name is not set; signoff runs this as the bench's command"
+        }
+    }
+    set vdd $::env(SIGNOFF_VDD)
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        error "SIGNOFF_VDD is '$vdd', not a supply voltage"
+    }
+    set corner $::env(SIGNOFF_CORNER)
+    set period [period $corner]
+    set dir $::env(SIGNOFF_DIR)
+    set deck [file join $root benches wavefront_$style.sp]
+    set missing [missing_nets $::env(SIGNOFF_NETLIST) [top $style] [afra_reset::inner_rails]]
+    if {[llength $missing]} {
+        error "the extracted [top $style] has no net [join $missing {, }], so its gate outputs cannot be probed"
+    }
+    puts "wavefront: [top $style] at $corner, [format %.1f [expr {$period * 1e9}]] ns period, in $dir"
+    set begin [clock milliseconds]
+    set waves [simulate $dir $deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $period \
+        "wavefront_$style at $corner"]
+    puts "wavefront: ngspice ran for [format %.0f [expr {([clock milliseconds] - $begin) / 1000.0}]] s"
+    set evaluation [evaluate $waves [ports $style $root] $period $vdd]
+    set chan [open [file join $dir $report_name] w]
+    puts $chan [join [report_lines $evaluation] \n]
+    close $chan
+    puts [join [figures $evaluation $period] \n]
+}
+
+proc afra_wavefront::main {arguments} {
+    global wavefront_dir
+    set root [file dirname $wavefront_dir]
+    set usage "usage: tclsh benches/wavefront.tcl deck STYLE OUTPUT.sp | run STYLE"
+    switch -- [lindex $arguments 0] {
+        deck {
+            if {[llength $arguments] != 3} {
+                puts stderr $usage
+                exit 2
+            }
+            lassign $arguments -> style path
+            set text [deck $style $root]
+            file mkdir [file dirname $path]
+            set chan [open $path w]
+            puts -nonewline $chan $text
+            close $chan
+            puts "wrote $path"
+        }
+        run {
+            if {[llength $arguments] != 2} {
+                puts stderr $usage
+                exit 2
+            }
+            run [lindex $arguments 1] $root
+        }
+        default {
+            puts stderr $usage
+            exit 2
+        }
+    }
+}
+
+if {[info script] eq $::argv0} {
+    if {[catch {afra_wavefront::main $argv} message]} {
+        puts stderr "wavefront: $message"
+        exit 1
+    }
+}

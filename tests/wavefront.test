@@ -1,0 +1,452 @@
+# Adder wavefront bench tests
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches wavefront.tcl]
+source [file join $root tests waves.tcl]
+source [file join $root tests paths.tcl]
+
+# Keep scratch files out of the work tree
+configure {*}$argv
+close [file tempfile scratch afra_wavefront]
+file delete $scratch
+file mkdir $scratch
+configure -tmpdir $scratch
+
+set vdd 1.2
+set period [afra_wavefront::period tt]
+set ramp $afra_wavefront::ramp
+set ports [afra_wavefront::ports static $root]
+set vectors [afra_wavefront::vectors $ports]
+set outputs [afra_reset::outputs $ports]
+set steps [afra_wavefront::schedule]
+set end [expr {[afra_wavefront::seconds [dict get [lindex $steps end] until] $period] + 0.1e-9}]
+
+# Start, source edge and check time of one step of the schedule
+proc step_times {kind number} {
+    global steps period ramp
+    foreach step $steps {
+        if {[dict get $step kind] eq $kind && [dict get $step number] == $number} {
+            set at [afra_wavefront::seconds [dict get $step at] $period]
+            set until [afra_wavefront::seconds [dict get $step until] $period]
+            set release [expr {$kind eq "reset" ? [afra_wavefront::seconds [dict get $step release] $period] : ""}]
+            return [list $at [expr {$at + $ramp / 2}] $until $release]
+        }
+    }
+    error "no $kind step $number"
+}
+
+# Waves of a good run: each rail moves 1 ns after its step's edge and
+# takes 100 ps, so it passes 90% or 10% of VDD 1090 ps after the edge.
+# sums overrides the registered sum of a DATA step, by its number.
+proc good_waves {{sums {}}} {
+    global steps outputs vdd end ports
+    set waves [dict create]
+    foreach port $outputs {
+        dict set waves "v([afra_reset::node $port])" {0 0}
+    }
+    set levels [dict create]
+    foreach step $steps {
+        lassign [step_times [dict get $step kind] [dict get $step number]] at edge
+        set move [expr {$edge + 1e-9}]
+        if {[dict get $step kind] eq "data"} {
+            set operands [dict get $step operands]
+            if {[dict exists $sums [dict get $step number]]} {
+                set operands [list [dict get $sums [dict get $step number]] 0 0]
+            }
+            set levels [afra_wavefront::output_levels $operands]
+        } else {
+            set levels [dict map {port level} $levels {expr {0}}]
+        }
+        dict for {port level} $levels {
+            set vector "v([afra_reset::node $port])"
+            set points [dict get $waves $vector]
+            set previous [lindex $points end]
+            set next [expr {$level ? $vdd : 0}]
+            if {$next != $previous} {
+                dict lappend waves $vector $move $previous [expr {$move + 100e-12}] $next
+            }
+        }
+    }
+    foreach port $outputs {
+        set vector "v([afra_reset::node $port])"
+        dict lappend waves $vector $end [lindex [dict get $waves $vector] end]
+    }
+    foreach rail [afra_reset::inner_rails] {
+        dict set waves "v(xadder.$rail)" [list 0 0 $end 0]
+    }
+    dict set waves i(vadder) [list 0 0 $end 0]
+    return $waves
+}
+
+# Points with new values at some of their times, which must be exact
+proc replace_values {points changes} {
+    foreach {time value} $changes {
+        set index [lsearch -exact -real [lmap {t v} $points {set t}] $time]
+        if {$index < 0} {
+            error "no point at $time"
+        }
+        lset points [expr {2 * $index + 1}] $value
+    }
+    return $points
+}
+
+proc evaluate {waves} {
+    global vectors ports period vdd
+    afra_wavefront::evaluate [write_waves $waves $vectors] $ports $period $vdd
+}
+
+proc figure {evaluation name} {
+    global period
+    foreach line [afra_wavefront::figures $evaluation $period] {
+        if {[regexp "^$name = (\\S+)$" $line -> value]} {
+            return $value
+        }
+    }
+    return ""
+}
+
+# Points with their times moved, each old time given exactly
+proc retime {points changes} {
+    foreach {old new} $changes {
+        set index [lsearch -exact -real [lmap {t v} $points {set t}] $old]
+        if {$index < 0} {
+            error "no point at $old"
+        }
+        lset points [expr {2 * $index}] $new
+    }
+    return $points
+}
+
+# Wave of an output whose DATA 1 rise starts at a given time, not 1 ns
+# after the edge
+proc late_rise {waves vector start} {
+    lassign [step_times data 1] - edge
+    set move [expr {$edge + 1e-9}]
+    return [retime [dict get $waves $vector] [list $move $start [expr {$move + 100e-12}] [expr {$start + 100e-12}]]]
+}
+
+test operands-fixed "nine wavefronts from the fixed seed, a full ripple first" -body {
+    set first [afra_wavefront::operands]
+    list [llength $first] [lindex $first 0] [expr {$first eq [afra_wavefront::operands]}]
+} -result {9 {15 0 1} 1}
+
+test sum-levels "15 + 0 + 1 registers 16" -body {
+    set levels [afra_wavefront::output_levels {15 0 1}]
+    list [dict get $levels CO1] [dict get $levels CO0] [lmap bit {0 1 2 3} {dict get $levels "S1\[$bit\]"}] \
+        [lmap bit {0 1 2 3} {dict get $levels "S0\[$bit\]"}]
+} -result {1 0 {0 0 0 0} {1 1 1 1}}
+
+test good-run "a clean run has no error and gives each latency" -body {
+    set evaluation [evaluate [good_waves]]
+    list [dict get $evaluation errors] [figure $evaluation errors] [figure $evaluation data_ps_1] \
+        [figure $evaluation null_ps_9] [figure $evaluation data_ps_10] [figure $evaluation reset_null_ps]
+} -result {{} 0 1090.0 1090.0 1090.0 0.0}
+
+# DATA 1 is 15 + 0 + 1, which raises S0[3] and CO1
+test slowest-first-order "the later of two unequal rises sets the latency" -body {
+    set waves [good_waves]
+    lassign [step_times data 1] at edge
+    dict set waves v(s0_3) [late_rise $waves v(s0_3) [expr {$edge + 2e-9}]]
+    dict set waves v(co1) [late_rise $waves v(co1) [expr {$edge + 1.5e-9}]]
+    set evaluation [evaluate $waves]
+    list [figure $evaluation data_ps_1] [dict get [lindex [dict get $evaluation steps] 0] slowest]
+} -result {2090.0 {S0[3]}}
+
+test slowest-other-order "the same rises on the other rails give the other rail" -body {
+    set waves [good_waves]
+    lassign [step_times data 1] at edge
+    dict set waves v(s0_3) [late_rise $waves v(s0_3) [expr {$edge + 1.5e-9}]]
+    dict set waves v(co1) [late_rise $waves v(co1) [expr {$edge + 2e-9}]]
+    set evaluation [evaluate $waves]
+    list [figure $evaluation data_ps_1] [dict get [lindex [dict get $evaluation steps] 0] slowest]
+} -result {2090.0 CO1}
+
+# A 100 ps rise passes 90% of VDD 90 ps after it starts
+test data-just-in-time "a rail that passes 90% of VDD 1 ps before the check is complete" -body {
+    set waves [good_waves]
+    lassign [step_times data 1] at edge check
+    dict set waves v(s0_3) [late_rise $waves v(s0_3) [expr {$check - 91e-12}]]
+    set evaluation [evaluate $waves]
+    list [dict get $evaluation errors] [figure $evaluation data_margin_ps]
+} -result {{} 1.0}
+
+test data-too-late "a half period just under the latency is an error" -body {
+    set waves [good_waves]
+    lassign [step_times data 1] at edge check
+    dict set waves v(s0_3) [late_rise $waves v(s0_3) [expr {$check - 89e-12}]]
+    dict get [evaluate $waves] errors
+} -result {{DATA 1: S0[3] is 1.068 V at the check, not above 90% of VDD}}
+
+# S0[1] is high in DATA 1 and DATA 2, so it may sit at a level over
+# the NULL check between them
+proc null_level {level} {
+    set waves [good_waves]
+    lassign [step_times null 1] - edge
+    lassign [step_times data 2] - next
+    dict set waves v(s0_1) [replace_values [dict get $waves v(s0_1)] \
+        [list [expr {$edge + 1e-9 + 100e-12}] $level [expr {$next + 1e-9}] $level]]
+    return $waves
+}
+
+test null-at-limit "a rail at 10% of VDD at the NULL check has returned" -body {
+    dict get [evaluate [null_level [expr {0.1 * $vdd}]]] errors
+} -result {}
+
+test null-above-limit "a rail 1 mV above 10% of VDD at the NULL check is an error" -body {
+    dict get [evaluate [null_level [expr {0.1 * $vdd + 0.001}]]] errors
+} -result {{NULL 1: S0[1] is 0.121 V at the check, not below 10% of VDD}}
+
+# DATA 2 is 10 + 7 + 0 = 17; 19 differs in bit 1
+test sum-bit-wrong "a sum one bit wrong is an error on both rails of that bit" -body {
+    dict get [evaluate [good_waves {2 19}]] errors
+} -result {{DATA 2: S0[1] is 0.000 V at the check, not above 90% of VDD} {DATA 2: S1[1] reaches 1.200 V and must stay below 10% of VDD}}
+
+test reset-sets-again "a register that rises after RST falls is an error" -body {
+    set waves [good_waves]
+    lassign [step_times reset 10] at edge check release
+    set points [dict get $waves v(co1)]
+    dict set waves v(co1) [concat [lrange $points 0 end-2] [list [expr {$release + 0.2e-9}] 0 \
+        [expr {$release + 0.3e-9}] $vdd $end $vdd]]
+    dict get [evaluate $waves] errors
+} -result {{reset: CO1 reaches 1.200 V in the period after RST falls}}
+
+test reset-never-cleared "a register still high when RST falls is an error" -body {
+    set waves [good_waves]
+    dict set waves v(s0_2) [concat [lrange [dict get $waves v(s0_2)] 0 end-6] [list $end $vdd]]
+    dict get [evaluate $waves] errors
+} -result {{reset: S0[2] reaches 1.200 V in the period after RST falls}}
+
+test reset-at-limit "a register at 10% of VDD after RST falls has been cleared" -body {
+    set waves [good_waves]
+    lassign [step_times reset 10] at edge check release
+    set points [dict get $waves v(co1)]
+    dict set waves v(co1) [concat [lrange $points 0 end-2] [list $release 0 [expr {$release + 0.1e-9}] \
+        [expr {0.1 * $vdd}] $end [expr {0.1 * $vdd}]]]
+    dict get [evaluate $waves] errors
+} -result {}
+
+test reset-latency "the gates' NULL latency under RST is the last inner rail to fall" -body {
+    set waves [good_waves]
+    lassign [step_times reset 10] at edge
+    dict set waves v(xadder.s0_3) [list 0 0 $at 0 [expr {$at + 0.1e-9}] $vdd [expr {$edge + 2e-9}] $vdd \
+        [expr {$edge + 2.1e-9}] 0 $end 0]
+    dict set waves v(xadder.co1_2) [list 0 0 $at 0 [expr {$at + 0.1e-9}] $vdd [expr {$edge + 1e-9}] $vdd \
+        [expr {$edge + 1.1e-9}] 0 $end 0]
+    set evaluation [evaluate $waves]
+    list [figure $evaluation reset_null_ps] [dict get [lindex [dict get $evaluation steps] end] slowest]
+} -result {2090.0 s0_3}
+
+test missing-waves "a missing output file is refused" -body {
+    afra_wavefront::evaluate [file join [temporaryDirectory] none.dat] $ports $period $vdd
+} -returnCodes error -match glob -result {no simulation output *none.dat}
+
+test garbled-waves "a garbled line is refused" -body {
+    set path [write_waves [good_waves] $vectors garbled.dat]
+    set chan [open $path a]
+    puts $chan "[format %.6e $end] [lrepeat [llength $vectors] 0.0x]"
+    close $chan
+    afra_wavefront::evaluate $path $ports $period $vdd
+} -returnCodes error -match glob -result {*garbled.dat line *: 0.0x is not a number}
+
+test missing-current "waves without the adder's supply current are refused" -body {
+    set waves [good_waves]
+    dict unset waves i(vadder)
+    set path [write_waves $waves [lrange $vectors 0 end-1] nocurrent.dat]
+    afra_wavefront::evaluate $path $ports $period $vdd
+} -returnCodes error -match glob -result {*nocurrent.dat has no column i(vadder)}
+
+test short-waves "waves that end before the last check are refused" -body {
+    set path [write_waves [good_waves] $vectors short.dat]
+    set chan [open $path r]
+    set lines [split [string trim [read $chan]] \n]
+    close $chan
+    set chan [open $path w]
+    puts $chan [join [lmap line $lines {expr {[lindex $line 0] eq "time" || [lindex $line 0] < 30e-9 ? $line : [continue]}}] \n]
+    close $chan
+    afra_wavefront::evaluate $path $ports $period $vdd
+} -returnCodes error -match glob -result {no point at * s: the output runs from 0 to *}
+
+test unknown-corner "a corner without a period is refused" -body {
+    afra_wavefront::period ff
+} -returnCodes error -result {corner 'ff' has no wavefront period; the bench knows tt and ss}
+
+test unknown-style "a style that names no adder netlist is refused" -body {
+    afra_wavefront::ports nostyle $root
+} -returnCodes error -match glob -result {no netlist *blocks/adder4_nostyle.spice}
+
+test run-outside-signoff "the run needs signoff's environment" -body {
+    set saved [array get ::env SIGNOFF_*]
+    foreach {name value} $saved {
+        unset ::env($name)
+    }
+    set code [catch {afra_wavefront::run static $root} message]
+    array set ::env $saved
+    list $code $message
+} -result {1 {SIGNOFF_DIR is not set; signoff runs this as the bench's command}}
+
+test run-bad-supply "a supply that is not a voltage is refused" -body {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        set ::env($name) x
+    }
+    set ::env(SIGNOFF_VDD) 1.2V
+    set code [catch {afra_wavefront::run static $root} message]
+    foreach name {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+        unset ::env($name)
+    }
+    array set ::env $saved
+    list $code $message
+} -result {1 {SIGNOFF_VDD is '1.2V', not a supply voltage}}
+
+test nets-present "the extracted adder names every gate output" -body {
+    afra_wavefront::missing_nets [file join $root build extracted adder4_static.spice] adder4_static \
+        [afra_reset::inner_rails]
+} -result {}
+
+test nets-missing "a netlist that lacks gate outputs lists them" -body {
+    set path [makeFile [join {
+        "* adder4_static, unmatched"
+        ".subckt adder4_static CI0 CI1 VDD VSS"
+        "X0 co0_0 CI0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u"
+        "X1 co0_1 CI1 net@(1.2,0.58)"
+        "+ VSS sg13_lv_nmos w=0.5u l=0.13u"
+        ".ends adder4_static"
+        ".subckt other co1_0 s0_0"
+        ".ends other"
+    } \n] unmatched.spice]
+    afra_wavefront::missing_nets $path adder4_static {co0_0 co0_1 co1_0 s0_0}
+} -result {co1_0 s0_0}
+
+test nets-no-subckt "a netlist without the adder is refused" -body {
+    set path [makeFile "* empty\n.subckt other A\n.ends other\n" other.spice]
+    afra_wavefront::missing_nets $path adder4_static {co0_0}
+} -returnCodes error -match glob -result {*other.spice holds no subcircuit adder4_static}
+
+# The early-release case is the committed deck with RST falling 0.2 ns
+# after NULL is applied; its heading comments differ too
+set case [file join $root tests cases wavefront_early_release.sp]
+
+proc rst_free {path} {
+    set chan [open $path r]
+    set lines [split [read $chan] \n]
+    close $chan
+    set kept {}
+    set heading 1
+    set inside 0
+    foreach line $lines {
+        if {$heading && [string match {\**} $line]} continue
+        set heading 0
+        if {[string match {vrst *} $line]} {
+            set inside 1
+            continue
+        }
+        if {$inside && [string match +* $line]} continue
+        set inside 0
+        lappend kept $line
+    }
+    return $kept
+}
+
+test early-case-copy "the early-release case differs from the deck only in RST" -body {
+    expr {[rst_free $case] eq [rst_free [file join $root benches wavefront_static.sp]]}
+} -result 1
+
+test early-case-release "the case releases RST 0.2 ns after NULL" -body {
+    set chan [open $case r]
+    set text [read $chan]
+    close $chan
+    lassign [dict get [lindex $steps end] release] - periods
+    set offset [afra_deck::format_number [expr {$afra_wavefront::start + 0.2e-9}]]
+    regexp -- "\\{$offset\\+$periods\\*period\\} \\{vdd\\}" $text
+} -result 1
+
+# ngspice at tt on the extracted adder and inverter
+set early ""
+test early-case-fails "RST released 0.2 ns after NULL sets registers again" -body {
+    set extracted [file join $root build extracted]
+    set netlist [makeFile {} cells.spice]
+    set chan [open $netlist w]
+    foreach cell {adder4_static afra_inv_1} {
+        set path [file join $extracted $cell.spice]
+        if {![file exists $path]} {
+            error "no extracted netlist $path; make test extracts it"
+        }
+        set in [open $path r]
+        puts $chan [read $in]
+        close $in
+    }
+    close $chan
+    set header [makeFile [join [list "* tt" \
+        ".lib $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt" \
+        ".temp 25" ".param vdd=$vdd"] \n] header.spice]
+    set dir [file join [temporaryDirectory] early]
+    puts "wavefront: ngspice on the early-release case at tt in $dir"
+    set waves [afra_wavefront::simulate $dir $case $header $netlist $period "early release at tt"]
+    set early [afra_wavefront::evaluate $waves $ports $period $vdd]
+    set errors [dict get $early errors]
+    puts "  [llength $errors] errors, [join $errors {; }]"
+    list [expr {[llength $errors] > 0}] [llength [lsearch -all -inline -not -glob $errors {reset: *}]]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] early]
+} -result {1 0}
+
+# DATA of 15 + 0 + 1 rises through a driver pair on CI1, the 1-rail
+# carries of bits 0 to 3, the 0-rail sum of bit 3 and its register, and
+# its NULL falls the same way. Summing the tt Liberty's delays along
+# that path, each net loaded by its fanout's pins and its extracted
+# wiring and each slew handed on, and adding the time from 50% to 90%
+# or 10% of the last edge, gives a second figure for the simulated
+# latency. The two edges differ by about a fifth, so a band of 10% also
+# tells them apart.
+proc liberty_latency {edge} {
+    global root
+    set library [afra_lib::library [file join $root lib afra_tt_1p20V_25C.lib]]
+    set wiring [net_wiring [file join $root build extracted adder4_static.spice]]
+    foreach net {CI1 co1_0 co1_1 co1_2 co1_3 s0_3 S0[3]} {
+        if {![dict exists $wiring $net]} {
+            error "the extracted adder has no wiring on net $net"
+        }
+    }
+    set other [expr {$edge eq "rise" ? "fall" : "rise"}]
+    set carry [expr {[pin_capacitance $library afra_th34w2s_1 A] + [pin_capacitance $library afra_th23s_1 C]
+        + [pin_capacitance $library afra_th34w2s_1 D]}]
+    set last_carry [expr {[pin_capacitance $library afra_th34w2s_1 A] + [pin_capacitance $library afra_th22n_1 A]}]
+    set slew [expr {[lindex [afra_setup::pick_point] 0] * 1e-9}]
+    lassign [arc $library afra_inv_1 A $other $slew [pin_capacitance $library afra_inv_1 A]] total slew
+    set input [expr {[pin_capacitance $library afra_th23s_1 C] + [pin_capacitance $library afra_th34w2s_1 D]}]
+    set stages [list afra_inv_1 A $input CI1]
+    foreach net {co1_0 co1_1 co1_2} {
+        lappend stages afra_th23s_1 C $carry $net
+    }
+    lappend stages afra_th23s_1 C $last_carry co1_3 afra_th34w2s_1 A [pin_capacitance $library afra_th22n_1 A] s0_3 \
+        afra_th22n_1 A $afra_wavefront::load S0\[3\]
+    foreach {cell pin load net} $stages {
+        lassign [arc $library $cell $pin $edge $slew [expr {$load + [dict get $wiring $net]}]] delay slew
+        set total [expr {$total + $delay}]
+    }
+    return [expr {$total + $slew * 40.0 / 60.0}]
+}
+
+test latency-against-liberty "the first wavefront's latencies lie within 10% of the Liberty's path, and outside it for the other edge" -body {
+    if {$early eq ""} {
+        error "the early-release case did not run"
+    }
+    set figures [dict create]
+    foreach line [afra_wavefront::figures $early $period] {
+        lassign $line name - value
+        dict set figures $name [expr {$value * 1e-12}]
+    }
+    set rising [liberty_latency rise]
+    set falling [liberty_latency fall]
+    set data [dict get $figures data_ps_1]
+    set null [dict get $figures null_ps_1]
+    puts [format "  DATA %.0f ps against the rising path's %.0f ps, NULL %.0f ps against the falling path's %.0f ps" \
+        [expr {$data * 1e12}] [expr {$rising * 1e12}] [expr {$null * 1e12}] [expr {$falling * 1e12}]]
+    list [expr {abs($data / $rising - 1) < 0.1}] [expr {abs($null / $falling - 1) < 0.1}] \
+        [expr {abs($data / $falling - 1) < 0.1}] [expr {abs($null / $rising - 1) < 0.1}]
+} -result {1 1 0 0}
+
+cleanupTests

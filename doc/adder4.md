@@ -12,7 +12,7 @@ Each dual-rail signal is NULL with both rails low, DATA0 with its 0-rail high an
 | Y0[3:0], Y1[3:0] | input | operand Y, 0-rails and 1-rails |
 | CI0, CI1 | input | carry in |
 | KI | input | request from the next stage, high for DATA and low for NULL |
-| RST | input | active high, forces every register to NULL |
+| RST | input | active high, forces every register to NULL; hold it at least 4.5 ns after the inputs reach NULL (see Reset) |
 | S0[3:0], S1[3:0] | output | registered sum rails |
 | CO0, CO1 | output | registered carry-out rails |
 | VDD, VSS | supply | 1.20 V at tt, 1.08 V at ss |
@@ -27,11 +27,14 @@ RST clears the ten registers and nothing else. The threshold gates have no reset
 
 | Item | Value |
 |---|---|
-| Required RST high time at ss, after the inputs reach NULL | 4.0 ns |
-| NULL latency at ss, schematic netlist, from 15 + 0 + 1 | 2.20 ns, last rail s0_3 |
+| Required RST high time at ss, after the inputs reach NULL | 4.5 ns |
+| NULL latency of the gates at ss, extracted adder, from 15 + 0 + 1 | 2.80 ns, last rail s0_3 |
+| NULL latency of the gates at ss, schematic netlist, from 15 + 0 + 1 | 2.20 ns, last rail s0_3 |
 | Logic depth of the NULL wavefront | at most 5 gate levels (4 carries and 1 sum) |
 
-The latency comes from `make reset`, which runs `tclsh benches/reset.tcl ss`: ngspice at mos_ss, 1.08 V and 125 C on the generated SPICE netlist with the cells' schematics, the inputs moving from 15 + 0 + 1 to NULL with a 96.6 ps slew while RST rises, and KI held high. Latency is measured from the inputs' 50% point until the last of the 16 gate outputs falls below 10% of VDD. In the same run a copy whose RST fell 4.0 ns after the input edge kept every register at NULL, and a copy whose RST fell after 100 ps set S0[0] to S0[3] and CO1 again. The 4.0 ns figure allows for the wiring that the schematic netlist does not hold. It is to be restated from the extracted adder's NULL latency at ss when the adder is routed and extracted.
+The required time is 1.5 times the extracted latency, rounded up to the next 0.5 ns. The extracted latency is the figure wavefront_static.reset_null_ps at ss (2803.8 ps) from the reset step of the wavefront bench below, in `signoff run signoff/afra.toml` at the change that added the bench. It is measured from the 50% point of the drivers' source edge, so it includes the two driving inverters, until the last of the 16 gate outputs falls below 10% of VDD, with RST raised and KI held high. The same step at tt gives 1.75 ns. In that run the bench holds RST for 4.5 ns at both corners and no register sets again. A copy of the deck that releases RST 0.2 ns after NULL is applied (tests/cases/wavefront_early_release.sp) sets S0[0] to S0[3] and CO1 again at tt, and tests/wavefront.test requires those errors.
+
+The schematic latency comes from `make reset`, which runs `tclsh benches/reset.tcl ss`: ngspice at mos_ss, 1.08 V and 125 C on the generated SPICE netlist with the cells' schematics, the inputs moving from 15 + 0 + 1 to NULL with a 96.6 ps slew while RST rises, and KI held high. Latency is measured from the inputs' 50% point until the last of the 16 gate outputs falls below 10% of VDD. The schematic run drives the adder's pins directly and its netlist holds no wiring, so its figure is 0.6 ns lower than the extracted one, inverters and wiring together. It was the basis of the earlier 4.0 ns rule, which would have left 1.1 ns over the extracted latency.
 
 The gate depth comes from the mapping proof below. NULL falls through a carry gate only where that gate's carry-in rail was high, so 144 of the 512 operand sets reach the full depth of 5.
 
@@ -102,3 +105,43 @@ blocks/adder4_static.lef is the block's abstract, which Magic writes with every 
 | unknown | a rail goes to x or z after the reset |
 
 The last line reads `GATESIM PASS 512 wavefronts` or `GATESIM FAIL` with the count of each kind, and a failure stops `make blocks`. The models carry no wire delays, so the simulation checks connectivity and function, not timing. tests/gatesim.test also runs the schematic netlist and three broken copies of the routed one, with bit 0's carry rails swapped, with one register's KI input cut, and with one register's RST tied low.
+
+## Extraction
+
+signoff/afra.toml lists adder4_static as a block (`row = false`) with the routed GDS as its layout, blocks/adder4_static.spice as its schematic and blocks/adder4_static.lef as its abstract. The sign-off runs its DRC, LVS and Magic extraction on it, and `signoff extract signoff/afra.toml adder4_static` writes build/extracted/adder4_static.spice, a flat netlist with the schematic's port order and net names. Inside it a gate output keeps its schematic name (co1_3), and a net inside a cell takes its instance's name in front (xfa3_co1_x). A block has no Liberty and its own Verilog is not a cell model, so the entry takes the library's Verilog away and names the wavefront bench below as the stand-in for the logic and arc checks.
+
+The extraction holds wiring capacitance, coupling between nets included, and no wire resistance (`parasitics = "c"`, signoff's default). The cells' Liberty tables come from capacitance-only extractions of the cells, so the block is simulated in the same way as the cells were characterised. Wire resistance changes the latencies by about 1% and makes the simulation 14 times as slow. In a probe at the change that added the bench, the committed deck was cut after the first wavefront and run at ss on the block extracted with `parasitics = "rc"`, which held 1653 resistors. The slowest DATA latency moved from 2661.2 to 2690.0 ps and the slowest NULL latency from 3349.0 to 3367.0 ps, and ngspice took 558 s against 40 s for the same deck on the "c" netlist. A whole run at ss would then take well over an hour.
+
+| Item | Value |
+|---|---|
+| Transistors | 536 |
+| Wiring capacitors | 2580 |
+| Resistors | none |
+
+## Wavefront bench
+
+The wavefront bench drives the extracted adder through nine DATA and NULL wavefronts and a reset from DATA, and judges every registered output rail. The adder has its own supply source (vadder), so that the current it draws can be measured apart from the environment. Every input, KI and RST is driven from a straight 161 ps ramp (96.6 ps slew) through a pair of extracted afra_inv_1 on a second supply (vdrive), so that the adder sees a real cell's edges. Each output rail is loaded with 23.4 fF.
+
+| Time in the period | Environment | Check |
+|---|---|---|
+| 0 | KI rises, a DATA set is applied | |
+| half period | KI falls, NULL is applied | every rail that the sum raises is at or above 90% of VDD, and the other rails have stayed at or below 10% of VDD since the DATA set |
+| period | next wavefront | every rail is at or below 10% of VDD |
+
+The first wavefront is 15 + 0 + 1, which ripples the carry through every bit. The next eight come from a fixed seed: 10 + 7 + 0, 2 + 13 + 1, 10 + 7 + 0, 10 + 10 + 1, 2 + 4 + 0, 14 + 11 + 0, 13 + 10 + 1 and 11 + 14 + 1. A tenth DATA set of 15 + 0 + 1 follows, and at its half period RST rises and NULL is applied while KI stays high. RST is held for the 4.5 ns of the Reset section and then released, and every output rail must stay at or below 10% of VDD for the next period, whether it would set again or was never cleared. The reset follows the ninth wavefront rather than replacing its NULL, so that wavefronts 2 to 9 hold the protocol's own edges only.
+
+Each miss counts once in wavefront_static.errors, which the specification holds at 0 at tt and ss. The bench also prints the latency of every half period, from the 50% point of the drivers' source edge to the last output rail passing 90% of VDD (data_ps_N) or 10% of VDD (null_ps_N), the least margin between the last crossing and the check (data_margin_ps, null_margin_ps), and the gates' NULL latency under reset (reset_null_ps). build/signoff/afra/spec/wavefront_static/CORNER/wavefront.steps lists each half period with its slowest rail.
+
+| Figure | tt | ss |
+|---|---|---|
+| Period | 6 ns | 10 ns |
+| Slowest DATA latency | 1705.7 ps (wavefront 3, S0[3]) | 2730.4 ps (wavefront 3, S0[3]) |
+| Slowest NULL latency | 2094.8 ps (wavefront 3, S0[3]) | 3365.0 ps (wavefront 3, S0[3]) |
+| Least margin to the DATA check | 1213.8 ps | 2189.1 ps |
+| Least margin to the NULL check | 824.7 ps | 1554.5 ps |
+| Gates' NULL latency under reset | 1748.8 ps | 2803.8 ps |
+| Errors | 0 | 0 |
+
+These figures come from `signoff run signoff/afra.toml` at the change that added the bench. The period of 6 ns at tt and 10 ns at ss is held by benches/wavefront.tcl, because signoff refuses parameters on a corner of the locked specification. The bench is therefore a command bench. `tclsh benches/wavefront.tcl run static` writes a deck for SIGNOFF_CORNER in the run's folder that includes signoff's model header, the extracted adder and inverter, `.param period` and the committed deck benches/wavefront_static.sp, runs ngspice with one thread and a 5 ps maximum step, and prints the figures. `make benches` writes the committed deck with `tclsh benches/wavefront.tcl deck static`, and the sign-off holds it equal to the one just built. At the change that added the bench, one run took 246 s at tt and 359 s at ss on one core each, with other runs beside them.
+
+tests/wavefront.test judges written waves for the bench's own checks: unequal latencies of two rails in both orders, a rail passing 90% of VDD 1 ps before and 1 ps after the DATA check, a rail at 10% of VDD and 1 mV above it at the NULL check, a sum one bit wrong, a register that sets again, one that is never cleared and one at the 10% level after the release, and missing, garbled, short and incomplete wave files. It also runs the early-release case through ngspice at tt on the extracted adder, and sets the first wavefront's latencies from that run beside a second figure. Summing the tt Liberty's delays along the path of 15 + 0 + 1 (the driver pair on CI1, the 1-rail carries of bits 0 to 3, the 0-rail sum of bit 3 and its register), with each net loaded by its fanout's pins and its extracted wiring, gives 1758 ps rising and 2157 ps falling against the simulated 1664 ps from DATA and 2086 ps from NULL. The test requires each within 10% of its own edge's path and outside 10% of the other's.
