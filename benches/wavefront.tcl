@@ -300,6 +300,7 @@ proc afra_wavefront::evaluate {path ports period vdd} {
         set latency ""
         set slowest ""
         set margin ""
+        set incomplete ""
         switch -- $kind {
             data {
                 set want [output_levels [dict get $step operands]]
@@ -308,14 +309,15 @@ proc afra_wavefront::evaluate {path ports period vdd} {
                     if {[dict get $want $port]} {
                         set value [afra_hysteresis::value_at $times $wave $until]
                         if {$value < $high} {
-                            lappend errors "DATA $number: $port is [format %.3f $value] V at the check, not above 90% of VDD"
+                            lappend errors "DATA $number: $port is [format %.3f $value] V at the check, under 90% of VDD"
+                            set incomplete $port
                             continue
                         }
                         set delay [crossing $times $wave $edge $until $high rise]
                     } else {
                         lassign [afra_hysteresis::extremes $times $wave $at $until] least greatest
                         if {$greatest > $low} {
-                            lappend errors "DATA $number: $port reaches [format %.3f $greatest] V and must stay below 10% of VDD"
+                            lappend errors "DATA $number: $port reaches [format %.3f $greatest] V, over 10% of VDD"
                         }
                         continue
                     }
@@ -330,7 +332,8 @@ proc afra_wavefront::evaluate {path ports period vdd} {
                     set wave [dict get $waves "v([afra_reset::node $port])"]
                     set value [afra_hysteresis::value_at $times $wave $until]
                     if {$value > $low} {
-                        lappend errors "NULL $number: $port is [format %.3f $value] V at the check, not below 10% of VDD"
+                        lappend errors "NULL $number: $port is [format %.3f $value] V at the check, over 10% of VDD"
+                        set incomplete $port
                         continue
                     }
                     set delay [crossing $times $wave $edge $until $low fall]
@@ -363,6 +366,10 @@ proc afra_wavefront::evaluate {path ports period vdd} {
                 }
                 set until $release
             }
+        }
+        if {$incomplete ne ""} {
+            set latency ""
+            set slowest "$incomplete, missed the check"
         }
         if {$latency ne ""} {
             set margin [expr {$until - $edge - $latency}]
@@ -513,10 +520,12 @@ proc afra_wavefront::run {style root} {
         "wavefront_$style at $corner"]
     puts "wavefront: ngspice ran for [format %.0f [expr {([clock milliseconds] - $begin) / 1000.0}]] s"
     set evaluation [evaluate $waves [ports $style $root] $period $vdd]
+    set report [report_lines $evaluation]
     set chan [open [file join $dir $report_name] w]
-    puts $chan [join [report_lines $evaluation] \n]
+    puts $chan [join $report \n]
     close $chan
     puts [join [figures $evaluation $period] \n]
+    puts [join $report \n]
 }
 
 proc afra_wavefront::main {arguments} {

@@ -177,8 +177,9 @@ test data-too-late "a half period just under the latency is an error" -body {
     set waves [good_waves]
     lassign [step_times data 1] at edge check
     dict set waves v(s0_3) [late_rise $waves v(s0_3) [expr {$check - 89e-12}]]
-    dict get [evaluate $waves] errors
-} -result {{DATA 1: S0[3] is 1.068 V at the check, not above 90% of VDD}}
+    set evaluation [evaluate $waves]
+    list [dict get $evaluation errors] [figure $evaluation data_ps_1] [dict get [lindex [dict get $evaluation steps] 0] slowest]
+} -result {{{DATA 1: S0[3] is 1.068 V at the check, under 90% of VDD}} {} {S0[3], missed the check}}
 
 # S0[1] is high in DATA 1 and DATA 2, so it may sit at a level over
 # the NULL check between them
@@ -197,12 +198,12 @@ test null-at-limit "a rail at 10% of VDD at the NULL check has returned" -body {
 
 test null-above-limit "a rail 1 mV above 10% of VDD at the NULL check is an error" -body {
     dict get [evaluate [null_level [expr {0.1 * $vdd + 0.001}]]] errors
-} -result {{NULL 1: S0[1] is 0.121 V at the check, not below 10% of VDD}}
+} -result {{NULL 1: S0[1] is 0.121 V at the check, over 10% of VDD}}
 
 # DATA 2 is 10 + 7 + 0 = 17; 19 differs in bit 1
 test sum-bit-wrong "a sum one bit wrong is an error on both rails of that bit" -body {
     dict get [evaluate [good_waves {2 19}]] errors
-} -result {{DATA 2: S0[1] is 0.000 V at the check, not above 90% of VDD} {DATA 2: S1[1] reaches 1.200 V and must stay below 10% of VDD}}
+} -result {{DATA 2: S0[1] is 0.000 V at the check, under 90% of VDD} {DATA 2: S1[1] reaches 1.200 V, over 10% of VDD}}
 
 test reset-sets-again "a register that rises after RST falls is an error" -body {
     set waves [good_waves]

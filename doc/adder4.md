@@ -115,7 +115,7 @@ The extraction holds wiring capacitance, coupling between nets included, and no 
 | Item | Value |
 |---|---|
 | Transistors | 536 |
-| Wiring capacitors | 2580 |
+| Wiring capacitors | 2580, 408.3 fF in all |
 | Resistors | none |
 
 ## Wavefront bench
@@ -142,6 +142,6 @@ Each miss counts once in wavefront_static.errors, which the specification holds 
 | Gates' NULL latency under reset | 1748.8 ps | 2803.8 ps |
 | Errors | 0 | 0 |
 
-These figures come from `signoff run signoff/afra.toml` at the change that added the bench. The period of 6 ns at tt and 10 ns at ss is held by benches/wavefront.tcl, because signoff refuses parameters on a corner of the locked specification. The bench is therefore a command bench. `tclsh benches/wavefront.tcl run static` writes a deck for SIGNOFF_CORNER in the run's folder that includes signoff's model header, the extracted adder and inverter, `.param period` and the committed deck benches/wavefront_static.sp, runs ngspice with one thread and a 5 ps maximum step, and prints the figures. `make benches` writes the committed deck with `tclsh benches/wavefront.tcl deck static`, and the sign-off holds it equal to the one just built. At the change that added the bench, one run took 246 s at tt and 359 s at ss on one core each, with other runs beside them.
+These figures come from `signoff run signoff/afra.toml` at the change that added the bench. The period of 6 ns at tt and 10 ns at ss is held by benches/wavefront.tcl, because signoff refuses parameters on a corner of the locked specification. The bench is therefore a command bench. `tclsh benches/wavefront.tcl run static` writes a deck for SIGNOFF_CORNER in the run's folder that includes signoff's model header, the extracted adder and inverter, `.param period` and the committed deck benches/wavefront_static.sp, runs ngspice with one thread and a 5 ps maximum step, and prints the figures. `make benches` writes the committed deck with `tclsh benches/wavefront.tcl deck static`, and the sign-off holds it equal to the one just built. In the CI run of the change that added the bench (`taskset -c 0,1 bash .ci/run`), ngspice took 189 s at tt and 298 s at ss, the two corners side by side on the two cores.
 
 tests/wavefront.test judges written waves for the bench's own checks: unequal latencies of two rails in both orders, a rail passing 90% of VDD 1 ps before and 1 ps after the DATA check, a rail at 10% of VDD and 1 mV above it at the NULL check, a sum one bit wrong, a register that sets again, one that is never cleared and one at the 10% level after the release, and missing, garbled, short and incomplete wave files. It also runs the early-release case through ngspice at tt on the extracted adder, and sets the first wavefront's latencies from that run beside a second figure. Summing the tt Liberty's delays along the path of 15 + 0 + 1 (the driver pair on CI1, the 1-rail carries of bits 0 to 3, the 0-rail sum of bit 3 and its register), with each net loaded by its fanout's pins and its extracted wiring, gives 1758 ps rising and 2157 ps falling against the simulated 1664 ps from DATA and 2086 ps from NULL. The test requires each within 10% of its own edge's path and outside 10% of the other's.
