@@ -3,6 +3,7 @@
 
 set wavefront_dir [file dirname [file normalize [info script]]]
 source [file join $wavefront_dir reset.tcl]
+source [file join $wavefront_dir supply.tcl]
 
 namespace eval afra_wavefront {
     # The locked corners carry no period, so the bench holds it here.
@@ -403,6 +404,19 @@ proc afra_wavefront::figures {evaluation period} {
     return $lines
 }
 
+# Supply figures over wavefronts 2 to 9, from the DATA edge of the
+# second to that of the tenth, and the spectrum's wall time in ms
+proc afra_wavefront::supply {path period} {
+    set from ""
+    foreach step [schedule] {
+        if {[dict get $step kind] eq "data" && [dict get $step number] == 2} {
+            set from [seconds [dict get $step at] $period]
+        }
+    }
+    set waves [afra_hysteresis::read_waves $path {i(vadder)}]
+    return [afra_supply::figures [dict get $waves time] [dict get $waves i(vadder)] $from $period]
+}
+
 # One line a step, for the report beside the waves
 proc afra_wavefront::report_lines {evaluation} {
     set lines {}
@@ -520,11 +534,14 @@ proc afra_wavefront::run {style root} {
         "wavefront_$style at $corner"]
     puts "wavefront: ngspice ran for [format %.0f [expr {([clock milliseconds] - $begin) / 1000.0}]] s"
     set evaluation [evaluate $waves [ports $style $root] $period $vdd]
+    lassign [supply $waves $period] supply elapsed
     set report [report_lines $evaluation]
     set chan [open [file join $dir $report_name] w]
     puts $chan [join $report \n]
     close $chan
     puts [join [figures $evaluation $period] \n]
+    puts [join $supply \n]
+    puts "wavefront: the supply current's spectrum took $elapsed ms"
     puts [join $report \n]
 }
 

@@ -44,7 +44,7 @@ First review
      - Magic's extraction holds wiring capacitance only, so an 8-stage chain integrated 61.8 fC against a hand figure of 7.2 fC.
      - serious
      - The hand check loads every stage with 100 fF (Q = N x C x VDD within 15%) and a doubled load must miss the old figure.
-     - Comes with the wavefront bench's charge measurement.
+     - tests/wavefront.test (charge-chain) runs eight extracted afra_inv_1 stages with 100 fF each through ngspice at tt and the bench's charge procedure, and requires 960 fC within 15%. The same chain with 200 fF on each stage must miss that figure. doc/study.md gives the results and the run.
    * - DR7
      - RST of afra_th22n_1 falling against A or B rising ends in the same state in either order, so there is no limit to search.
      - serious
@@ -74,7 +74,7 @@ First review
      - ngspice's fft with its default window read a 1 mA line as 0.68 mA.
      - minor
      - Exactly 8 periods resampled to 8192 points with ``specwindow=none``.
-     - Comes with the spectrum measurement of the study.
+     - tests/wavefront.test (spectrum-square, spectrum-ngspice) takes a 1 mA square wave through the bench's resampling and spectrum. Its line at the wavefront frequency, DC, third harmonic and share above 1 GHz lie within 1% of the Fourier series, and ngspice's fft with ``specwindow=none`` on the same 8192 samples reads every line over 1% of the fundamental within 1%. doc/study.md gives the results and the run.
    * - DR13
      - A 0.21 um Via1 pad on track 1 or 7 leaves 0.165 um to a 0.30 um rail.
      - minor

@@ -326,6 +326,288 @@ test nets-no-subckt "a netlist without the adder is refused" -body {
     afra_wavefront::missing_nets $path adder4_static {co0_0}
 } -returnCodes error -match glob -result {*other.spice holds no subcircuit adder4_static}
 
+# Supply-current figures. Currents are given as ngspice gives a supply
+# source's, negative while the supply feeds the circuit.
+
+# A current of pulses, each {time amplitude} drawn for 20 ps
+proc pulses {list {end 60e-9}} {
+    set times {0}
+    set currents {0}
+    foreach {time amplitude} $list {
+        lappend times [expr {$time - 10e-12}] $time [expr {$time + 10e-12}]
+        lappend currents 0 [expr {-$amplitude}] 0
+    }
+    lappend times $end
+    lappend currents 0
+    return [list $times $currents]
+}
+
+test peaks-first-larger "the larger of two drawn and two returned peaks is taken when it comes first" -body {
+    lassign [pulses {10e-9 500e-6 20e-9 300e-6 30e-9 -200e-6 40e-9 -100e-6}] times currents
+    afra_supply::peaks $times $currents 5e-9 50e-9
+} -result {0.0005 0.0002}
+
+test peaks-second-larger "the larger of two drawn and two returned peaks is taken when it comes second" -body {
+    lassign [pulses {10e-9 300e-6 20e-9 500e-6 30e-9 -100e-6 40e-9 -200e-6}] times currents
+    afra_supply::peaks $times $currents 5e-9 50e-9
+} -result {0.0005 0.0002}
+
+test peaks-window "a pulse outside the window is left out" -body {
+    lassign [pulses {4e-9 900e-6 10e-9 500e-6 30e-9 -200e-6 51e-9 -800e-6}] times currents
+    afra_supply::peaks $times $currents 5e-9 50e-9
+} -result {0.0005 0.0002}
+
+test peaks-never-returned "a supply that never takes current back gives the least current drawn, negated" -body {
+    afra_supply::peaks {0 10e-9 20e-9} {-2e-6 -5e-6 -3e-6} 0 20e-9
+} -result {5e-6 -2e-6}
+
+test charge-square "100 uA drawn for half of each of 8 periods of 6 ns is 300 fC a wavefront" -body {
+    set times {0}
+    set currents {0}
+    for {set number 1} {$number <= 9} {incr number} {
+        set start [expr {$number * 6e-9}]
+        lappend times $start [expr {$start + 1e-15}] [expr {$start + 3e-9}] [expr {$start + 3e-9 + 1e-15}]
+        lappend currents 0 -100e-6 -100e-6 0
+    }
+    lappend times 60e-9
+    lappend currents 0
+    format %.2f [expr {[afra_supply::charge $times $currents 6e-9 54e-9 8] * 1e15}]
+} -result 300.00
+
+test charge-bad-count "a window of no wavefronts is refused" -body {
+    afra_supply::charge {0 1e-9} {0 0} 0 1e-9 0
+} -returnCodes error -result {'0' is not a number of wavefronts}
+
+# The bench's window runs from DATA 2 to DATA 10; a spike just outside
+# it on either side must be left out
+test bench-window "the bench measures wavefronts 2 to 9 and nothing else" -body {
+    set from [expr {$afra_wavefront::start + $period}]
+    set to [expr {$from + 8 * $period}]
+    set times [list 0 [expr {$from - 0.2e-9}] [expr {$from - 0.1e-9}] $from [expr {$from + 4 * $period}] $to \
+        [expr {$to + 0.1e-9}] \
+        [expr {$to + 0.2e-9}] $end]
+    set currents {0 0 -1e-3 -100e-6 -50e-6 -100e-6 -1e-3 0 0}
+    set waves [good_waves]
+    dict set waves i(vadder) [concat {*}[lmap time $times current $currents {list $time $current}]]
+    lassign [afra_wavefront::supply [write_waves $waves $vectors window.dat] $period] lines
+    lrange $lines 0 2
+} -result {{peak_idd_ua = 100.0} {peak_return_ua = -50.0} {charge_fc = 450.0}}
+
+test bench-missing-current "the supply figures refuse waves without the adder's current" -body {
+    set waves [good_waves]
+    dict unset waves i(vadder)
+    afra_wavefront::supply [write_waves $waves [lrange $vectors 0 end-1] nocurrent.dat] $period
+} -returnCodes error -match glob -result {*nocurrent.dat has no column i(vadder)}
+
+test bench-garbled-current "the supply figures refuse a garbled current" -body {
+    set path [write_waves [good_waves] $vectors garbledcurrent.dat]
+    set chan [open $path a]
+    puts $chan "[format %.6e [expr {$end + 1e-9}]] [lrepeat [expr {[llength $vectors] - 1}] 0.0] -1.2e-3.5"
+    close $chan
+    afra_wavefront::supply $path $period
+} -returnCodes error -match glob -result {*garbledcurrent.dat line *: -1.2e-3.5 is not a number}
+
+test garbled-value "a current that is not a finite number is refused" -body {
+    list [catch {afra_supply::peaks {0 1e-9 2e-9} {0 abc 0} 0 2e-9} message] $message \
+        [catch {afra_supply::charge {0 1e-9 2e-9} {0 1e999 0} 0 2e-9 1} message] $message
+} -result {1 {'abc' is not a finite number} 1 {'1e999' is not a finite number}}
+
+test unequal-lengths "times and currents of unequal length are refused" -body {
+    afra_supply::peaks {0 1e-9 2e-9} {0 0} 0 2e-9
+} -returnCodes error -result {3 times but 2 current values}
+
+# A square wave of 1 mA drawn for half of each 6 ns period, with 1 ps
+# edges, on time points of irregular spacing as a simulator gives them
+proc square {periods {short 0}} {
+    set period 6e-9
+    set edge 1e-12
+    expr {srand(2027)}
+    set times {0.0}
+    set currents {0.0}
+    for {set number 0} {$number < $periods} {incr number} {
+        set start [expr {$number * $period}]
+        foreach {from to level} [list $start [expr {$start + $period / 2}] -1e-3 \
+            [expr {$start + $period / 2}] [expr {$start + $period}] 0.0] {
+            set time [expr {$from + $edge}]
+            lappend times $time
+            lappend currents $level
+            while {$time + 6e-12 < $to} {
+                set time [expr {$time + 1e-12 + 4e-12 * rand()}]
+                lappend times $time
+                lappend currents $level
+            }
+            lappend times $to
+            lappend currents $level
+        }
+    }
+    if {$short} {
+        set stop [expr {$periods * $period - $short}]
+        set index [lsearch -sorted -real -bisect $times $stop]
+        set value [afra_hysteresis::value_at $times $currents $stop]
+        set times [concat [lrange $times 0 $index] $stop]
+        set currents [concat [lrange $currents 0 $index] $value]
+    }
+    return [list $times $currents $period]
+}
+
+# Hand figures of a square wave from 0 to A: a line of 2A/(n pi) at
+# every odd harmonic n, A/2 at DC, and a fraction 1 - 8/pi^2 x (1 +
+# 1/9 + 1/25) of the energy other than DC above the sixth harmonic,
+# which is 1 GHz for 6 ns
+set square_fundamental [expr {2e-3 / acos(-1)}]
+set square_share [expr {1 - 8 / acos(-1) ** 2 * (1 + 1 / 9.0 + 1 / 25.0)}]
+set square_spectrum ""
+
+test spectrum-square "the square wave's lines match its Fourier series within 1%" -body {
+    lassign [square 10] times currents period
+    set from $period
+    set to [expr {9 * $period}]
+    set begin [clock milliseconds]
+    set samples [afra_supply::resample $times $currents $from $to $afra_supply::points]
+    set square_spectrum [list $samples [afra_supply::spectrum $samples [expr {$to - $from}]]]
+    set lines [afra_supply::lines [lindex $square_spectrum 1] [expr {1 / $period}]]
+    puts [format "  square wave: %.1f uA at 166.7 MHz against %.1f uA, %.3f%% above 1 GHz against %.3f%%, in %d ms" \
+        [expr {[dict get $lines at] * 1e6}] [expr {$square_fundamental * 1e6}] [expr {[dict get $lines share] * 100}] \
+        [expr {$square_share * 100}] [expr {[clock milliseconds] - $begin}]]
+    set spectrum [lindex $square_spectrum 1]
+    list [expr {abs([dict get $lines at] / $square_fundamental - 1) < 0.01}] \
+        [expr {abs([dict get $lines largest] / $square_fundamental - 1) < 0.01}] \
+        [expr {abs([dict get $lines frequency] * $period - 1) < 0.01}] \
+        [expr {abs([lindex $spectrum 1] / 0.5e-3 - 1) < 0.01}] \
+        [expr {abs([lindex $spectrum [expr {2 * 24 + 1}]] / ($square_fundamental / 3) - 1) < 0.01}] \
+        [expr {[lindex $spectrum [expr {2 * 16 + 1}]] < 0.01 * $square_fundamental}] \
+        [expr {abs([dict get $lines share] / $square_share - 1) < 0.01}]
+} -result {1 1 1 1 1 1 1}
+
+# ngspice's fft reads the same 8192 samples from an ASCII rawfile; its
+# frequency step is 1/(8191 dt), not 1/(8192 dt), so lines are compared
+# bin by bin
+test spectrum-ngspice "ngspice's fft without a window reads the same lines within 1%" -body {
+    if {$square_spectrum eq ""} {
+        error "the square wave's spectrum was not taken"
+    }
+    lassign $square_spectrum samples spectrum
+    set dir [file join [temporaryDirectory] fft]
+    file mkdir $dir
+    afra_deck::spiceinit $dir
+    set count [llength $samples]
+    set step [expr {48e-9 / $count}]
+    set chan [open [file join $dir square.raw] w]
+    puts $chan "Title: resampled square wave\nDate: none\nPlotname: Transient Analysis\nFlags: real"
+    puts $chan "No. Variables: 2\nNo. Points: $count\nVariables:\n\t0\ttime\ttime\n\t1\ti(vadder)\tcurrent\nValues:"
+    set index 0
+    foreach sample $samples {
+        puts $chan " $index\t[format %.15e [expr {$index * $step}]]\n\t[format %.15e [expr {-$sample}]]"
+        incr index
+    }
+    close $chan
+    exec sh -c "cd '$dir' && ngspice -b '[file join $root tests cases supply_fft.sp]' > ngspice.log 2>&1"
+    set chan [open [file join $dir spectrum.dat] r]
+    set lines [lrange [split [string trim [read $chan]] \n] 1 end]
+    close $chan
+    if {[llength $lines] != $count / 2 + 1} {
+        error "ngspice's fft gave [llength $lines] lines, not [expr {$count / 2 + 1}]"
+    }
+    set compared 0
+    set worst 0.0
+    foreach line $lines {frequency amplitude} $spectrum {
+        set theirs [lindex $line 1]
+        if {$amplitude < 0.01 * $square_fundamental} continue
+        incr compared
+        set worst [expr {max($worst, abs($theirs / $amplitude - 1))}]
+    }
+    puts [format "  ngspice's fft: %d lines over 1%% of the fundamental, worst difference %.4f%%" $compared \
+        [expr {$worst * 100}]]
+    list [expr {$compared >= 30}] [expr {$worst < 0.01}] \
+        [expr {abs([lindex $lines 8 0] / [lindex $spectrum 16] - 1) < 0.01}]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] fft]
+} -result {1 1 1}
+
+test resample-one-short "a current one sample short of 8 periods is refused" -body {
+    lassign [square 9 [expr {48e-9 / $afra_supply::points}]] times currents period
+    afra_supply::figures $times $currents $period $period
+} -returnCodes error -match glob -result {the current runs from 0.0 s to 5.399414062*e-8 s and does not cover the window from 6e-9 s to 5.4e-8 s}
+
+test resample-exact "a current that ends exactly at the window's end is taken" -body {
+    lassign [square 9] times currents period
+    lassign [afra_supply::figures $times $currents $period $period] lines
+    lindex $lines 3
+} -result {line_wavefront_dbua = 56.08}
+
+test spectrum-short "a spectrum of one sample fewer than 8192 is refused" -body {
+    afra_supply::spectrum [lrepeat 8191 0.0] 48e-9
+} -returnCodes error -result {8191 samples, not 8192}
+
+test line-off-bin "a wavefront frequency between bins is refused" -body {
+    afra_supply::lines {0 1 1e8 1 2e8 1 3e8 1} 1.5e8
+} -returnCodes error -result {1.5e+08 Hz falls on no bin of a spectrum in steps of 1e+08 Hz}
+
+test largest-line-lower "the largest line is found below a smaller one" -body {
+    dict get [afra_supply::lines {0 9 0.5e9 1 1e9 4 1.5e9 2 2e9 0} 0.5e9] frequency
+} -result 1e9
+
+test largest-line-higher "the largest line is found above a smaller one" -body {
+    dict get [afra_supply::lines {0 9 0.5e9 1 1e9 2 1.5e9 4 2e9 0} 0.5e9] frequency
+} -result 1.5e9
+
+test share-at-corner "a line at exactly 1 GHz is not above it, and the next is" -body {
+    set below [afra_supply::lines {0 9 0.5e9 1 1e9 1 1.5e9 0 2e9 0} 0.5e9]
+    set above [afra_supply::lines {0 9 0.5e9 1 1e9 0 1.5e9 1 2e9 0} 0.5e9]
+    list [dict get $below share] [dict get $above share]
+} -result {0.0 0.5}
+
+test share-no-energy "a current with no energy other than DC is refused" -body {
+    afra_supply::lines {0 9 0.5e9 0 1e9 0} 0.5e9
+} -returnCodes error -result {the current has no energy other than DC}
+
+test decibels-zero "a line of zero has no level" -body {
+    afra_supply::decibels 0.0
+} -returnCodes error -result {a line of 0.0 A has no level in dB uA}
+
+# ngspice on small circuits with the kit's typical models: the chain of
+# afra_inv_1 for the charge, the RC step for the peak
+proc hand_run {name deck parameters current} {
+    global root
+    set netlist [file join $root build extracted afra_inv_1.spice]
+    if {![file exists $netlist]} {
+        error "no extracted netlist $netlist; make test extracts it"
+    }
+    set header [makeFile [join [list "* tt" \
+        ".lib $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt" \
+        ".temp 25" ".param $parameters"] \n] $name.spice]
+    set dir [file join [temporaryDirectory] $name]
+    puts "supply: ngspice on $name"
+    return [afra_hysteresis::read_waves [afra_wavefront::simulate $dir [file join $root tests cases $deck] $header \
+        $netlist 10e-9 $name] [list $current]]
+}
+
+proc chain_charge {load} {
+    set waves [hand_run chain_$load supply_chain.sp "vdd=1.2 cload=$load" i(vchain)]
+    set charge [afra_supply::charge [dict get $waves time] [dict get $waves i(vchain)] 10e-9 90e-9 8]
+    file delete -force [file join [temporaryDirectory] chain_$load]
+    return $charge
+}
+
+test charge-chain "eight stages of 100 fF draw 8 x C x VDD within 15%, and 200 fF misses that" -body {
+    set hand [expr {8 * 100e-15 * 1.2}]
+    set light [chain_charge 100f]
+    set heavy [chain_charge 200f]
+    puts [format "  chain: %.1f fC with 100 fF and %.1f fC with 200 fF against %.1f fC" [expr {$light * 1e15}] \
+        [expr {$heavy * 1e15}] [expr {$hand * 1e15}]]
+    list [expr {abs($light / $hand - 1) < 0.15}] [expr {abs($heavy / $hand - 1) < 0.15}] \
+        [expr {abs($heavy / (2 * $hand) - 1) < 0.15}]
+} -result {1 0 1}
+
+test peak-rc "a 1 kOhm and 1 pF step draws VDD/R and takes back half of it after its fall, within 1%" -body {
+    set waves [hand_run rc supply_rc.sp vdd=1.2 i(vstep)]
+    lassign [afra_supply::peaks [dict get $waves time] [dict get $waves i(vstep)] 0.5e-9 20.5e-9] drawn returned
+    file delete -force [file join [temporaryDirectory] rc]
+    puts [format "  RC step: %.1f uA drawn and %.1f uA returned against 1200 and 600 uA" [expr {$drawn * 1e6}] \
+        [expr {$returned * 1e6}]]
+    list [expr {abs($drawn / 1.2e-3 - 1) < 0.01}] [expr {abs($returned / 0.6e-3 - 1) < 0.01}]
+} -result {1 1}
+
 # The early-release case is the committed deck with RST falling 0.2 ns
 # after NULL is applied; its heading comments differ too
 set case [file join $root tests cases wavefront_early_release.sp]
