@@ -9,8 +9,8 @@ namespace eval afra_supply {
     variable corner 1e9
 }
 
-# Check a current wave for a window, and return its times and the
-# current drawn from the supply. ngspice gives a voltage source's
+# Check a current wave against a window, and return the current drawn
+# from the supply at each of its times. ngspice gives a voltage source's
 # current as flowing into its positive terminal, so a source that feeds
 # a circuit reads negative and the sign is turned here.
 proc afra_supply::drawn {times currents from to} {

@@ -130,7 +130,7 @@ The wavefront bench drives the extracted adder through nine DATA and NULL wavefr
 
 The first wavefront is 15 + 0 + 1, which ripples the carry through every bit. The next eight come from a fixed seed: 10 + 7 + 0, 2 + 13 + 1, 10 + 7 + 0, 10 + 10 + 1, 2 + 4 + 0, 14 + 11 + 0, 13 + 10 + 1 and 11 + 14 + 1. A tenth DATA set of 15 + 0 + 1 follows, and at its half period RST rises and NULL is applied while KI stays high. RST is held for the 4.5 ns of the Reset section and then released, and every output rail must stay at or below 10% of VDD for the next period, whether it would set again or was never cleared. The reset follows the ninth wavefront rather than replacing its NULL, so that wavefronts 2 to 9 hold the protocol's own edges only.
 
-Each miss counts once in wavefront_static.errors, which the specification holds at 0 at tt and ss. The bench also prints the latency of every half period, from the 50% point of the drivers' source edge to the last output rail passing 90% of VDD (data_ps_N) or 10% of VDD (null_ps_N), the least margin between the last crossing and the check (data_margin_ps, null_margin_ps), and the gates' NULL latency under reset (reset_null_ps). build/signoff/afra/spec/wavefront_static/CORNER/wavefront.steps lists each half period with its slowest rail.
+Each miss counts once in wavefront_static.errors, which the specification holds at 0 at tt and ss. The bench also prints the latency of every half period, from the 50% point of the drivers' source edge to the last output rail passing 90% of VDD (data_ps_N) or 10% of VDD (null_ps_N), the least margin between the last crossing and the check (data_margin_ps, null_margin_ps), and the gates' NULL latency under reset (reset_null_ps). build/signoff/afra/spec/wavefront_static/CORNER/wavefront.steps lists each half period with its slowest rail. From the adder's supply current over wavefronts 2 to 9 the bench prints the peak current drawn and returned, the charge per wavefront and the spectrum's main lines, which doc/study.md defines and compares between the styles.
 
 | Figure | tt | ss |
 |---|---|---|
