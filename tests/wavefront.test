@@ -565,6 +565,13 @@ test decibels-zero "a line of zero has no level" -body {
     afra_supply::decibels 0.0
 } -returnCodes error -result {a line of 0.0 A has no level in dB uA}
 
+# Model header at tt, as signoff writes it for the bench's runs
+proc typical_header {name parameters} {
+    makeFile [join [list "* tt" \
+        ".lib $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt" \
+        ".temp 25" ".param $parameters"] \n] $name
+}
+
 # ngspice on small circuits with the kit's typical models: the chain of
 # afra_inv_1 for the charge, the RC step for the peak
 proc hand_run {name deck parameters current} {
@@ -573,9 +580,7 @@ proc hand_run {name deck parameters current} {
     if {![file exists $netlist]} {
         error "no extracted netlist $netlist; make test extracts it"
     }
-    set header [makeFile [join [list "* tt" \
-        ".lib $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt" \
-        ".temp 25" ".param $parameters"] \n] $name.spice]
+    set header [typical_header $name.spice $parameters]
     set dir [file join [temporaryDirectory] $name]
     puts "supply: ngspice on $name"
     return [afra_hysteresis::read_waves [afra_wavefront::simulate $dir [file join $root tests cases $deck] $header \
@@ -662,9 +667,7 @@ test early-case-fails "RST released 0.2 ns after NULL sets registers again" -bod
         close $in
     }
     close $chan
-    set header [makeFile [join [list "* tt" \
-        ".lib $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt" \
-        ".temp 25" ".param vdd=$vdd"] \n] header.spice]
+    set header [typical_header header.spice vdd=$vdd]
     set dir [file join [temporaryDirectory] early]
     puts "wavefront: ngspice on the early-release case at tt in $dir"
     set waves [afra_wavefront::simulate $dir $case $header $netlist $period "early release at tt"]
