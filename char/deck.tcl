@@ -164,18 +164,27 @@ proc afra_deck::read_values {log expected} {
     set chan [open $log r]
     set text [read $chan]
     close $chan
+    return [parse_values $text $expected $log]
+}
+
+# Values echoed as "afra value NAME VALUE"; every expected name must be
+# there exactly once with a number
+proc afra_deck::parse_values {text expected {origin "ngspice output"}} {
     set values [dict create]
     foreach line [split $text \n] {
         if {![regexp {^afra value (\S+)\s*(.*)$} $line -> name value]} continue
         set value [string trim $value]
         if {![string is double -strict $value]} {
-            error "$log: no number for $name (read '$value')"
+            error "$origin: no number for $name (read '$value')"
+        }
+        if {[dict exists $values $name]} {
+            error "$origin: $name is given twice"
         }
         dict set values $name $value
     }
     foreach name $expected {
         if {![dict exists $values $name]} {
-            error "$log: ngspice gave no value for $name"
+            error "$origin: ngspice gave no value for $name"
         }
     }
     return $values

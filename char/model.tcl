@@ -44,6 +44,14 @@ namespace eval afra_model {
             output Z
             state_node X
         }
+        afra_th23ss_1 {
+            kind threshold
+            inputs {A B C}
+            weights {1 1 1}
+            threshold 2
+            output Z
+            state_node X
+        }
     }
 }
 

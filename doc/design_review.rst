@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below come from the design reviews of the plan and from the work on each part. The first review came before any cell was drawn, the second from a reading of the plan and the specification after the repository was started, and the fourth after the routed static adder had landed. Each finding keeps the case that failed, its severity, the fix that the design now carries, and the test or run that covers it. Where the covering part is not built yet, the row says which part it comes with, and the part's row stays in signoff/pending until it passes.
+The findings below come from the design reviews of the plan and from the work on each part. The first review came before any cell was drawn, the second from a reading of the plan and the specification after the repository was started, the fourth after the routed static adder had landed, and the fifth after its supply figures had landed. Each finding keeps the case that failed, its severity, the fix that the design now carries, and the test or run that covers it. Where the covering part is not built yet, the row says which part it comes with, and the part's row stays in signoff/pending until it passes.
 
 First review
 ------------
@@ -63,8 +63,8 @@ First review
    * - DR10
      - A 3x keeper rule at L = 0.13 um needed a 5 um reset stack in semi-static TH34w2.
      - minor
-     - Long keepers (0.15/1.0 um) or two devices in series, the rule stated at VDD/2, and the skewed corners in the semi-static hysteresis runs.
-     - Comes with the semi-static cells.
+     - Long keepers or two devices in series, the rule stated at VDD/2, and the skewed corners in the semi-static hysteresis runs. The keeper is 0.15/2.0 um with the reset stack on a full 1.04 um finger (K1).
+     - benches/keeper.tcl, which ``make keeper`` and ``make test`` run on the schematics of both semi-static gates and on the extracted afra_th23ss_1 at tt and ss, hot and cold, and at mos_sf and mos_fs at -40 C, tests/keeper.test, and the keeper_widened fault, which signoff logic catches. The hysteresis runs with mismatch and at the skewed corners come with the semi-static hysteresis bench.
    * - DR11
      - Two PWL rails overlapping between their vertices read 0.586 V instead of 0.615 V at a 100 ps step.
      - minor
@@ -130,6 +130,26 @@ This case came up while afra_th34w2s_1 was drawn. It changes the template, which
      - serious
      - A vertical Metal2 strap, 0.2 um wide and 2.4 um long, lifts X over the channel at x = 5.175 um, between the Metal2 columns at x = 4.80 and 5.28 um, which it closes over the cell's height. The architecture allows one such strap. Magic writes it into the LEF as an OBS. A signal pin counts as reachable only where its Via1 pad, and the column from the pad to the top or bottom edge, keep M2.b (0.21 um) from every Metal2 obstruction.
      - tests/template.test (built cells, obs-above-at-limit, obs-below-at-limit, obs-above-past, obs-both-ways, obs-beside-at-limit, obs-beside-past, obs-corner, obs-corner-past, obs-garbled, obs-unknown-line, obs-cut), signoff drc, lvs and lef, and the routed static adder, which routes its eight afra_th34w2s_1 with no violation.
+
+Keeper sizing
+-------------
+
+This case came from the plan's review (P12) and was settled when the semi-static cells were sized. It sets the keeper and the reset stack of both semi-static gates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The planned keeper of W/L = 0.15/1.0 um fell short of the rule that every path overturning it delivers three times its current with X at VDD/2 and Z at its level before the flip. A sweep on schematics with the static cells' stack widths gave least ratios of 2.7 (TH23) and 2.0 (TH34w2) at ss, always on the reset stack.
+     - serious
+     - The keeper is 0.15/2.0 um in both gates, the reset stack sits on the template's full 1.04 um PMOS finger and the set network keeps 0.50 um NMOS devices. The sizing run gives a least ratio of 4.24 for afra_th23ss_1 and 3.18 for afra_th34w2ss_1, both on the reset stack at mos_fs, 1.20 V and -40 C. No set path gives less than 15.9.
+     - benches/keeper.tcl on both schematics and the extracted afra_th23ss_1 at six corners (``make keeper``, run by ``make test``), tests/keeper.test (ratios of 2.999 and 3.001, the least of unequal ratios in both orders, missing, garbled, repeated and wrongly signed output, a netlist without X, a widened keeper), and the keeper_widened fault, whose keeper of 0.74/0.13 um (NMOS) and 1.04/0.13 um (PMOS) gives ratios of 0.24 to 0.51 at tt and ss and which signoff logic catches.
 
 Characterisation
 ----------------
@@ -282,3 +302,25 @@ These findings came from the fourth review of the plan, after the routed static 
      - signoff routed (the kit's main and maximal KLayout DRC decks, LU.a and LU.b among them, on the routed static adder), signoff drc (each row cell between taps).
 
 P13 needs no change in the project. A random fault draw left afra_th22n_1 with its RST pull-up open, so that RST can no longer clear a register that holds DATA, and the hysteresis bench passed it because it holds RST low. signoff logic steps each extracted cell through every input vector and state, so RST raised from A = B = Z = 1 must give Z = 0 there, and signoff arcs simulates the clear arc again. A fault of this class that changes a cell's function is therefore judged by signoff logic. The fault was not planted in a layout and run through that check here, and no score row was added for it.
+
+Fifth review
+------------
+
+This finding came from the fifth review of the plan, after the static adder's supply figures had landed. P16 adds a routed block and changes no cell or measured adder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P16
+     - The library block of signoff's ``routed`` check and the adder4_static block that the wavefront bench measures were one routed GDS. A spare of each new row cell on the adder's nets would have loaded the measured adder and added its current to the supply figures, so that the styles' adders would no longer be the same circuit.
+     - serious
+     - library_block is routed in a run of its own (blocks/library_block.tcl and the Makefile's block rule). It holds every instance of adder4_static and one spare of each row cell drawn after it, with the spare's inputs on the adder's input nets and its output on a net that nothing reads. ``[routed]`` names its database and GDS, and adder4_static keeps its own cells only.
+     - signoff routed on library_block (every row cell as now drawn, LVS and the kit's DRC), signoff rebuilt (the committed netlists and LEF of adder4_static equal the ones just built), tests/proof.test (the library-* cases) and tests/gatesim.test (library-block-passes, the 512 wavefronts on the routed library block).
+
+P15, which gives every bit of the adder all eight input combinations in wavefronts 2 to 9, changes the wavefront bench's workload and is not built in this change.

@@ -5,6 +5,7 @@ namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root blocks gatesim.tcl]
+source [file join $root blocks library_block.tcl]
 
 # Keep scratch files out of the work tree
 configure {*}$argv
@@ -45,12 +46,12 @@ proc routed_copy {} {
 set copies 0
 
 # Run the check in a run folder of its own
-proc gatesim {netlist label} {
+proc gatesim {netlist label {top adder4_static}} {
     global root
     set rundir [makeDirectory run.[incr ::runs]]
     puts "  gatesim on the $label"
     set started [clock milliseconds]
-    set code [catch {exec [info nameofexecutable] [file join $root blocks gatesim.tcl] $netlist adder4_static $rundir 2>@1} output options]
+    set code [catch {exec [info nameofexecutable] [file join $root blocks gatesim.tcl] $netlist $top $rundir 2>@1} output options]
     set status 0
     if {$code} {
         set status [lindex [dict get $options -errorcode] end]
@@ -93,6 +94,17 @@ test routed-passes "the routed netlist passes all 512 wavefronts" -body {
     lassign [gatesim $path "routed netlist"] status output
     list $status [last_line $output]
 } -result {0 {GATESIM PASS 512 wavefronts}}
+
+test library-block-passes "the routed library block passes all 512 wavefronts with every spare in place" -body {
+    set path [file join $root build flow library_block library_block.v]
+    if {![file isfile $path]} {
+        error "no routed library block; make test builds it first"
+    }
+    set text [slurp $path]
+    set placed [lmap cell $afra_library_block::spares {regexp "\\m$cell\\s+spare_$cell\\s*\\(" $text}]
+    lassign [gatesim $path "routed library block" library_block] status output
+    list $status [last_line $output] [lsort -unique $placed]
+} -result {0 {GATESIM PASS 512 wavefronts} 1}
 
 test schematic-passes "the schematic netlist passes all 512 wavefronts" -body {
     lassign [gatesim $schematic "schematic netlist"] status output

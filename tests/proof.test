@@ -312,8 +312,8 @@ test generator-style "an unknown style is refused" -body {
 } -result {2 {adder4: no style 'dense'; the styles are static, semistatic, srlatch}}
 
 test generator-undrawn "a style whose cells are not drawn is refused" -body {
-    run {blocks adder4.tcl} semistatic [makeDirectory generated]
-} -result {1 {adder4: style semistatic needs afra_th23ss_1, which is not drawn yet}}
+    run {blocks adder4.tcl} srlatch [makeDirectory generated]
+} -result {1 {adder4: style srlatch needs afra_th23sr_1, which is not drawn yet}}
 
 test generator-rail "a mapping without rail CO0 is refused" -body {
     run {blocks adder4.tcl} static [makeDirectory generated] [patched proof/full_adder.map mapping_gate_missing.patch]
@@ -329,5 +329,114 @@ test generator-writes "the generator writes both netlists of the static style" -
     list $status [lsort [glob -tails -directory $dir *]] \
         [string equal [slurp [file join $dir adder4_static.spice]] [slurp [file join $root blocks adder4_static.spice]]]
 } -result {0 {adder4_static.spice adder4_static.v} 1}
+
+
+# library block
+source [file join $root blocks library_block.tcl]
+
+# Write the library block with the committed spares into a scratch folder
+proc library_block {} {
+    global root
+    set dir [makeDirectory library.[incr ::copies]]
+    lassign [run {blocks library_block.tcl} $dir] status output
+    if {$status} {
+        error $output
+    }
+    puts "  $output"
+    return $dir
+}
+
+# Scratch project root with one cell folder holding the given files
+proc spare_root {cell files} {
+    global cases
+    set dir [makeDirectory spare.[incr ::copies]]
+    file mkdir [file join $dir cells $cell]
+    foreach file $files {
+        if {[file extension $file] eq ".spice"} {
+            file copy [file join $cases spare_undrawn.spice] [file join $dir cells $cell $file]
+        } else {
+            close [open [file join $dir cells $cell $file] w]
+        }
+    }
+    return $dir
+}
+
+test library-holds-adder "the library block holds every instance of the static adder and one spare of each listed cell" -body {
+    set dir [library_block]
+    set result {}
+    foreach extension {v spice} prefix {"" x} {
+        set adder [dict get [afra_netlist::read [file join $root blocks adder4_static.$extension] adder4_static $root] gates]
+        set library [afra_netlist::read [file join $dir library_block.$extension] library_block $root]
+        set gates [dict get $library gates]
+        set missing [lmap name [dict keys $adder] {
+            expr {[dict exists $gates $name] && [dict get $gates $name] eq [dict get $adder $name] ? [continue] : $name}
+        }]
+        set extra [lmap name [dict keys $gates] {expr {[dict exists $adder $name] ? [continue] : $name}}]
+        set spares [lmap cell $afra_library_block::spares {string cat ${prefix}spare_ $cell}]
+        set cells [lmap name $extra {dict get $gates $name cell}]
+        set ports [lsearch -all -inline -not -regexp [dict get $library ports] {^(VDD|VSS)$}]
+        lappend result [expr {$ports eq [afra_adder::port_bits]}] $missing \
+            [expr {$extra eq $spares}] [expr {$cells eq $afra_library_block::spares}]
+    }
+    set result
+} -result {1 {} 1 1 1 {} 1 1}
+
+test library-spare-unread "nothing in the library block reads a spare's output, which is no port" -body {
+    set dir [library_block]
+    set library [afra_netlist::read [file join $dir library_block.v] library_block $root]
+    set gates [dict get $library gates]
+    set spice [slurp [file join $dir library_block.spice]]
+    set result {}
+    foreach cell $afra_library_block::spares {
+        set net [dict get $gates spare_$cell output]
+        set readers [lmap {name gate} $gates {
+            expr {$net in [concat [dict get $gate inputs] [list [dict get $gate reset]]] ? $name : [continue]}
+        }]
+        set drivers [lmap {name gate} $gates {expr {[dict get $gate output] eq $net ? $name : [continue]}}]
+        lappend result [expr {$net in [dict get $library ports]}] $readers $drivers \
+            [llength [regexp -all -inline "\\s[string map {[ \\[ ] \\]} $net]\\s" $spice]]
+    }
+    set expected {}
+    foreach cell $afra_library_block::spares {
+        lappend expected 0 {} spare_$cell 1
+    }
+    expr {$result eq $expected ? "ok" : $result}
+} -result ok
+
+test library-spare-pins "spares take adder nets in pin order, reset included, and an output net of their own" -body {
+    set mapping [afra_mapping::read $mapping_path]
+    set instances [afra_library_block::instances $mapping $root {afra_inv_1 afra_th22n_1 afra_th34w2s_1}]
+    list [llength $instances] {*}[lrange $instances end-2 end]
+} -result {33 {spare_afra_inv_1 afra_inv_1 {A {X0[0]} Z spare_afra_inv_1_z}} {spare_afra_th22n_1 afra_th22n_1 {A {X0[0]} B {Y0[0]} RST CI0 Z spare_afra_th22n_1_z}} {spare_afra_th34w2s_1 afra_th34w2s_1 {A {X0[0]} B {Y0[0]} C CI0 D {X1[0]} Z spare_afra_th34w2s_1_z}}}
+
+test library-spare-unknown "a spare that is no cell of the library is refused" -body {
+    afra_library_block::instances [afra_mapping::read $mapping_path] $root {afra_th23s_1 afra_nand2_1}
+} -returnCodes error -result {spare afra_nand2_1 is not a cell of the library}
+
+test library-spare-undrawn "a spare with a schematic but no layout is refused as not drawn" -body {
+    afra_library_block::spare afra_th44s_1 [spare_root afra_th44s_1 afra_th44s_1.spice]
+} -returnCodes error -result {spare afra_th44s_1 is not drawn yet: it has no layout cells/afra_th44s_1/afra_th44s_1.tcl}
+
+test library-spare-no-schematic "a spare with a layout but no schematic is refused as not drawn" -body {
+    afra_library_block::spare afra_th44s_1 [spare_root afra_th44s_1 afra_th44s_1.tcl]
+} -returnCodes error -result {spare afra_th44s_1 is not drawn yet: it has no schematic cells/afra_th44s_1/afra_th44s_1.spice}
+
+test library-spare-no-model "a drawn spare without a logic model is refused" -body {
+    afra_library_block::spare afra_th44s_1 [spare_root afra_th44s_1 {afra_th44s_1.tcl afra_th44s_1.spice}]
+} -returnCodes error -result {spare afra_th44s_1 has no logic model in char/model.tcl}
+
+test library-spare-physical "a fill cell is refused as a spare" -body {
+    afra_library_block::instances [afra_mapping::read $mapping_path] $root {afra_fill_2}
+} -returnCodes error -result {spare afra_fill_2 is a physical cell and has no output}
+
+test library-spare-twice "a spare listed twice is refused" -body {
+    afra_library_block::instances [afra_mapping::read $mapping_path] $root {afra_th23s_1 afra_inv_1 afra_th23s_1}
+} -returnCodes error -result {spare afra_th23s_1 is listed twice}
+
+test library-script-mapping "the script reports a broken mapping and writes nothing" -body {
+    set dir [makeDirectory library.broken]
+    lassign [run {blocks library_block.tcl} $dir [patched proof/full_adder.map mapping_gate_missing.patch]] status output
+    list $status $output [glob -nocomplain -directory $dir *]
+} -match glob -result {1 {library_block: *full_adder.map gives no gate for rail CO0} {}}
 
 cleanupTests

@@ -520,4 +520,102 @@ library (afra_small) {
       }
     }
   }
+  cell (afra_th23ss_1) {
+    area : 20.9664;
+    pin (A) {
+      direction : input;
+      capacitance : 0.0021;
+      rise_capacitance : 0.0022;
+      fall_capacitance : 0.002;
+      max_transition : 2.5074;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.0021;
+      rise_capacitance : 0.0022;
+      fall_capacitance : 0.002;
+      max_transition : 2.5074;
+    }
+    pin (C) {
+      direction : input;
+      capacitance : 0.0021;
+      rise_capacitance : 0.0022;
+      fall_capacitance : 0.002;
+      max_transition : 2.5074;
+    }
+    pin (Z) {
+      direction : output;
+      function : "IQ";
+      internal_node : "IQ";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (afra_delay_3x3) {
+          index_1 ("0.0966, 0.3294, 1.263");
+          index_2 ("0.001, 0.0108, 0.0234");
+          values ( \
+            "0.0659, 0.0716, 0.0773", \
+            "0.0872, 0.0929, 0.0986", \
+            "0.1085, 0.1142, 0.1199" \
+          );
+        }
+        cell_fall (afra_delay_3x3) {
+          index_1 ("0.0966, 0.3294, 1.263");
+          index_2 ("0.001, 0.0108, 0.0234");
+          values ( \
+            "0.0572, 0.0629, 0.0686", \
+            "0.0785, 0.0842, 0.0899", \
+            "0.0998, 0.1055, 0.1112" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (afra_delay_3x3) {
+          index_1 ("0.0966, 0.3294, 1.263");
+          index_2 ("0.001, 0.0108, 0.0234");
+          values ( \
+            "0.0672, 0.0729, 0.0786", \
+            "0.0885, 0.0942, 0.0999", \
+            "0.1098, 0.1155, 0.1212" \
+          );
+        }
+        cell_fall (afra_delay_3x3) {
+          index_1 ("0.0966, 0.3294, 1.263");
+          index_2 ("0.001, 0.0108, 0.0234");
+          values ( \
+            "0.0583, 0.064, 0.0697", \
+            "0.0796, 0.0853, 0.091", \
+            "0.1009, 0.1066, 0.1123" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "C";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (afra_delay_3x3) {
+          index_1 ("0.0966, 0.3294, 1.263");
+          index_2 ("0.001, 0.0108, 0.0234");
+          values ( \
+            "0.0677, 0.0734, 0.0791", \
+            "0.089, 0.0947, 0.1004", \
+            "0.1103, 0.116, 0.1217" \
+          );
+        }
+        cell_fall (afra_delay_3x3) {
+          index_1 ("0.0966, 0.3294, 1.263");
+          index_2 ("0.001, 0.0108, 0.0234");
+          values ( \
+            "0.0594, 0.0651, 0.0708", \
+            "0.0807, 0.0864, 0.0921", \
+            "0.102, 0.1077, 0.1134" \
+          );
+        }
+      }
+    }
+  }
 }

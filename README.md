@@ -13,6 +13,7 @@ Every cell is drawn by a Magic Tcl script on a tapless 8-track template (3.36 um
 | afra_th22n_1 | TH22 (C-element) with active-high reset to NULL | A B RST Z |
 | afra_th23s_1 | static TH23, Z = AB + AC + BC with hysteresis | A B C Z |
 | afra_th34w2s_1 | static TH34w2, Z = AB + AC + AD + BCD, A weighted 2 | A B C D Z |
+| afra_th23ss_1 | semi-static TH23, Z = AB + AC + BC with hysteresis held by a keeper | A B C Z |
 
 Every cell also has the supply ports VDD and VSS. doc/cells.md gives each cell's size, and doc/design_review.rst lists the findings of the plan's review with the test or run that covers each.
 
@@ -50,6 +51,21 @@ Each threshold gate is a `statetable` with one internal state IQ, and Z's functi
 
 The Verilog model of each cell is written by char/verilog.tcl. A threshold gate is a sequential UDP that holds Z until its inputs set or clear it, and the specify block takes each delay from the typical Liberty at 96.6 ps and 23.4 fF. Timing checks are not modelled in Verilog.
 
+## Keeper sizing
+
+A semi-static gate drives its internal node X with the set and reset networks alone and holds it between them with a keeper, a weak inverter from Z back onto X whose devices are 0.15 um wide and 2.0 um long. Every path that must overturn the keeper has to deliver at least three times the keeper's current. `make keeper` runs benches/keeper.tcl, which holds X at VDD/2 with a source and Z at its level before the flip, and compares the currents at six corners:
+
+| Corner | Models | VDD | Temperature |
+|---|---|---|---|
+| tt_1p20V_125C, tt_1p20V_m40C | mos_tt | 1.20 V | 125 C, -40 C |
+| ss_1p08V_125C, ss_1p08V_m40C | mos_ss | 1.08 V | 125 C, -40 C |
+| sf_1p20V_m40C | mos_sf | 1.20 V | -40 C |
+| fs_1p20V_m40C | mos_fs | 1.20 V | -40 C |
+
+For the reset stack, Z is held at VDD with every input low, and the stack's current into X is set against the current that the keeper's NMOS draws out of it. For each minimal set, Z is held at 0 V with that set's inputs high, and the path's current out of X is set against the keeper PMOS's current into it. The keeper's own current comes from the same point with only input A high, where no path conducts. The bench runs on the schematics of both semi-static gates and on the extracted netlist of each one drawn, prints every ratio and the least at each corner, writes them to keeper.ratios in its run folder, and exits with an error if any ratio is under 3.
+
+    tclsh benches/keeper.tcl run OUT_DIR schematic|extracted|NETLIST CELL ...
+
 ## Hysteresis bench and datasheets
 
 benches/hysteresis_static.sp is the static hysteresis testbench that `signoff run` simulates on the extracted afra_th22n_1, afra_th23s_1 and afra_th34w2s_1 at tt and ss. It is written by `make benches` from benches/hysteresis.tcl, and the same script, run by signoff after each simulation, judges the waves and prints the figures.
@@ -76,7 +92,7 @@ doc/datasheets/NAME.md is the one-page datasheet of each cell, written by study/
 
 doc/adder4.md describes adder4, the 4-bit dual-rail ripple adder with output registers that proves the cells in a block, with its ports and its reset rule. `make netlists` writes its structural Verilog and SPICE netlists into blocks/ from the full adder mapping in proof/full_adder.map. `make proof` runs the mapping proof, which walks every sequence of input sets through one full adder and all 512 operand sets through the 4-bit adder and then compares both netlists with the proven mapping. Its last line reads `PROOF PASS` or `PROOF FAIL`, and `make test` runs it before the tests. `make reset` measures the adder's NULL latency at ss on the schematic netlist.
 
-`make blocks` places and routes the static adder with OpenROAD from the scripts in flow/ and writes its GDS and abstract LEF with Magic into build/flow/adder4_static/. The routed adder is the library block that the sign-off's `routed` check runs the kit's DRC and LVS on. The sign-off also takes it as a block of its own, runs DRC, LVS and Magic extraction on it, and simulates the extraction in the wavefront bench (benches/wavefront.tcl). The bench drives nine DATA and NULL wavefronts and a reset from DATA through the extracted adder at tt and ss, checks every registered sum and every return to NULL, and prints the latency of each half period. From the adder's own supply current over wavefronts 2 to 9 it also prints the peak current drawn and returned, the charge per wavefront and the spectrum's main lines, which doc/study.md sets side by side for the styles. `make benches` writes its deck, and the port table's RST time comes from its reset step at ss. doc/adder4.md gives the flow's steps, the block's size and the bench.
+`make blocks` places and routes the static adder with OpenROAD from the scripts in flow/ and writes its GDS and abstract LEF with Magic into build/flow/adder4_static/. In a run of its own it routes library_block, the static adder with one spare of each row cell drawn after it, and the sign-off's `routed` check runs the kit's DRC and LVS on that block. The sign-off also takes the routed adder as a block of its own, runs DRC, LVS and Magic extraction on it, and simulates the extraction in the wavefront bench (benches/wavefront.tcl). The bench drives nine DATA and NULL wavefronts and a reset from DATA through the extracted adder at tt and ss, checks every registered sum and every return to NULL, and prints the latency of each half period. From the adder's own supply current over wavefronts 2 to 9 it also prints the peak current drawn and returned, the charge per wavefront and the spectrum's main lines, which doc/study.md sets side by side for the styles. `make benches` writes its deck, and the port table's RST time comes from its reset step at ss. doc/adder4.md gives the flow's steps, the block's size and the bench.
 
 ## Layout
 
@@ -87,3 +103,5 @@ A cell's layout comes from cells/NAME/NAME.tcl, which you build with
 The script draws with the procedures of tech/afra_template.tcl, which stop with an error on a device or pin outside the template. Pins are Metal1 shapes that hold a Via1 landing pad on a Metal2 column (x = 0.48k) and a Metal1 track 2 to 6 (y = 0.42t), so that the router reaches every pin from the grid. The schematic cells/NAME/NAME.spice is written by hand and never extracted.
 
 Internal wiring is Metal1 and GatPoly, so that the Metal2 columns stay free for the router. The one exception is afra_th34w2s_1, whose node X crosses the channel on a vertical Metal2 strap at x = 5.175 um, because no gate order closed on Metal1 alone. The strap lies between the Metal2 columns at x = 4.80 and 5.28 um and closes both of them from y = 0.6 to 3.0 um. Its LEF gives the strap as an obstruction, and tests/template.test checks that every signal pin stays reachable past it (doc/design_review.rst, L1).
+
+afra_th23ss_1 shares one NMOS and one PMOS diffusion between its output inverter, its keeper and its set and reset networks. The keeper's 2.0 um gate spans both rows at x = 1.06 to 3.06 um, and its 0.15 um channels widen to contacts 0.07 um beyond the gate edge. Node X runs back from the second set drain over the reset stack, so that the channel between the rows stays open for the input wires.

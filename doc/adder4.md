@@ -89,11 +89,40 @@ These figures come from `make blocks` (build/flow/adder4_static/route.log) at th
 
 In this run the router lands Via1 on the 0.16 um Metal1 fingers of the Z pins of all ten afra_th22n_1 registers and both RST inverters rather than on their pads. The kit's DRC on the routed GDS finds no violation there, so the pin shapes are unchanged.
 
-blocks/adder4_static.lef is the block's abstract, which Magic writes with every inner shape hidden under an obstruction. `make blocks` copies it from the build, and the sign-off holds it equal to the one just built. The routed block is the library block of signoff's `routed` check, which runs the kit's DRC and LVS on its GDS. The kit's DRC decks hold the latch-up rules LU.a and LU.b, so that check also judges the distance from every device to a well or substrate tie, and the flow has no tie distance step of its own.
+blocks/adder4_static.lef is the block's abstract, which Magic writes with every inner shape hidden under an obstruction. `make blocks` copies it from the build, and the sign-off holds it equal to the one just built.
+
+## Library block
+
+signoff's `routed` check needs a routed block that contains every row cell as it is now drawn, and it runs the kit's DRC and LVS on that block's GDS. That block is library_block, which `make blocks` routes apart from adder4_static in build/flow/library_block/. Cells that only the check needs are thereby kept out of the adders that the benches measure.
+
+library_block contains every instance of adder4_static with the same ports and net names, and one spare of each row cell drawn after the static adder. The inputs of a spare are on the adder's input nets in pin order (X0[0], Y0[0], CI0, X1[0] and so on), because the library has no tie cell yet. The output of a spare is on a separate net, named spare_CELL_z, which nothing reads.
+
+| Spare | Inputs | Output net |
+|---|---|---|
+| afra_th23ss_1 | A on X0[0], B on Y0[0], C on CI0 | spare_afra_th23ss_1_z |
+
+`tclsh blocks/library_block.tcl build/blocks` writes library_block.v and library_block.spice. You add a spare to the `spares` list at the top of the script once the cell has its layout script, its schematic and its logic model in char/model.tcl. The script refuses a spare that is not a cell of the library, that lacks one of these, that is a physical cell, or that is listed twice. The `routed` check builds its LVS netlist from the routed database and the cells' schematics, so it does not read library_block.spice, and neither netlist is committed.
+
+The flow steps are those of adder4_static on a core of 72 sites by 10 rows, and the run ends with the gate-level simulation below, with library_block as the top module. Because the spares' outputs reach no port, the simulation shows only that the spares leave the adder's function intact.
+
+| Item | Value |
+|---|---|
+| Die | 44.16 x 47.04 um |
+| Core | 34.56 x 33.60 um, 10 rows of 72 sites |
+| Logic cells | 31, 643.5 um² |
+| afra_tap (taps and row ends) | 32, 103.2 um² |
+| Fill cells | 135, 414.5 um² |
+| Utilisation of the core | 55.4% by the logic cells, 64% with the taps |
+| Detailed routing | no violation, 1559 um of wire |
+| Sign-off `routed` | every row cell as drawn, LVS of 548 devices and KLayout DRC clean |
+
+These figures come from `make blocks` (build/flow/library_block/route.log) and `signoff run signoff/afra.toml --only routed` with afra_th23ss_1 as the only spare.
+
+The kit's DRC decks hold the latch-up rules LU.a and LU.b, so the `routed` check also judges the distance from every device to a well or substrate tie, and the flow has no tie distance step of its own.
 
 ## Gate-level simulation
 
-`make blocks` ends with `tclsh blocks/gatesim.tcl NETLIST [TOP] [RUNDIR]`, which simulates the routed netlist in Icarus Verilog with the cells' Verilog models and their typical delays. The testbench blocks/adder4_tb.v resets the adder at power-up, sets every register from 15 + 0 + 1 with KI high, and resets it again from that DATA with KI still high, so that only RST can clear the registers. It then applies all 512 operand sets, each as a DATA wavefront followed by a NULL wavefront, and compares each registered sum with X + Y + CI.
+`make blocks` ends each run with `tclsh blocks/gatesim.tcl NETLIST [TOP] [RUNDIR]`, which simulates the routed netlist in Icarus Verilog with the cells' Verilog models and their typical delays. The testbench blocks/adder4_tb.v resets the adder at power-up, sets every register from 15 + 0 + 1 with KI high, and resets it again from that DATA with KI still high, so that only RST can clear the registers. It then applies all 512 operand sets, each as a DATA wavefront followed by a NULL wavefront, and compares each registered sum with X + Y + CI.
 
 | Error | Counted where |
 |---|---|
@@ -104,7 +133,7 @@ blocks/adder4_static.lef is the block's abstract, which Magic writes with every 
 | falls | a rail falls while its DATA set is still applied |
 | unknown | a rail goes to x or z after the reset |
 
-The last line reads `GATESIM PASS 512 wavefronts` or `GATESIM FAIL` with the count of each kind, and a failure stops `make blocks`. The models carry no wire delays, so the simulation checks connectivity and function, not timing. tests/gatesim.test also runs the schematic netlist and three broken copies of the routed one, with bit 0's carry rails swapped, with one register's KI input cut, and with one register's RST tied low.
+The last line reads `GATESIM PASS 512 wavefronts` or `GATESIM FAIL` with the count of each kind, and a failure stops `make blocks`. The models carry no wire delays, so the simulation checks connectivity and function, not timing. tests/gatesim.test also runs the routed library block, the schematic netlist and three broken copies of the routed adder, with bit 0's carry rails swapped, with one register's KI input cut, and with one register's RST tied low.
 
 ## Extraction
 
