@@ -13,8 +13,6 @@ namespace eval afra_wavefront {
     variable load 23.4e-15
     variable step 5e-12
     variable bits 4
-    variable count 9
-    variable seed 1913
     variable power_up 1e-9
     variable start 2e-9
 
@@ -34,16 +32,103 @@ proc afra_wavefront::top {style} {
     return adder4_$style
 }
 
-# Operands of every wavefront as {X Y CI}, a full ripple first
+# Operands of every wavefront as {X Y CI}: a full ripple, then eight
+# sets in which every bit's full adder sees each of its 8 input
+# combinations once. Bit 0 takes x y c from the three bits of the set's
+# index. At each higher bit, the four sets whose carry into it is 0
+# take x y = 00, 01, 10, 11 in turn, and so do the four whose carry is 1.
 proc afra_wavefront::operands {} {
-    variable count; variable seed; variable bits
-    set result [list [list [expr {(1 << $bits) - 1}] 0 1]]
-    expr {srand($seed)}
-    while {[llength $result] < $count} {
-        lappend result [list [expr {int(rand() * (1 << $bits))}] [expr {int(rand() * (1 << $bits))}] \
-            [expr {int(rand() * 2)}]]
+    variable bits
+    set sets {}
+    for {set index 0} {$index < 8} {incr index} {
+        lappend sets [list [expr {($index >> 2) & 1}] [expr {($index >> 1) & 1}] [expr {$index & 1}]]
     }
-    return $result
+    for {set bit 1} {$bit < $bits} {incr bit} {
+        set taken {0 0}
+        for {set index 0} {$index < 8} {incr index} {
+            lassign [lindex $sets $index] x y ci
+            set carry [carry_into [lindex $sets $index] $bit]
+            set pair [lindex $taken $carry]
+            lset taken $carry [expr {$pair + 1}]
+            lset sets $index [list [expr {$x | (($pair >> 1) << $bit)}] [expr {$y | (($pair & 1) << $bit)}] $ci]
+        }
+    }
+    coverage $sets 2
+    return [linsert $sets 0 [list [expr {(1 << $bits) - 1}] 0 1]]
+}
+
+# Refuse operand sets unless every bit's full adder sees each of its 8
+# input combinations exactly once; first is the first set's wavefront
+proc afra_wavefront::coverage {sets first} {
+    variable bits
+    set limit [expr {1 << $bits}]
+    set number $first
+    foreach set $sets {
+        if {[llength $set] != 3} {
+            error "wavefront $number has operands '$set', not X Y CI"
+        }
+        lassign $set x y ci
+        foreach name {X Y} value [list $x $y] {
+            if {![string is digit -strict $value] || $value >= $limit} {
+                error "wavefront $number has $name = '$value', not an integer from 0 to [expr {$limit - 1}]"
+            }
+        }
+        if {$ci ni {0 1}} {
+            error "wavefront $number has CI = '$ci', not 0 or 1"
+        }
+        incr number
+    }
+    set problems {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set seen [dict create]
+        set number $first
+        foreach set $sets {
+            lassign $set x y
+            dict lappend seen [format %d%d%d [expr {($x >> $bit) & 1}] [expr {($y >> $bit) & 1}] \
+                [carry_into $set $bit]] $number
+            incr number
+        }
+        for {set combination 0} {$combination < 8} {incr combination} {
+            set key [format %d%d%d [expr {$combination >> 2}] [expr {($combination >> 1) & 1}] [expr {$combination & 1}]]
+            set name [format "x=%s y=%s c=%s" {*}[split $key {}]]
+            if {![dict exists $seen $key]} {
+                lappend problems "bit $bit never sees $name"
+            } elseif {[llength [dict get $seen $key]] > 1} {
+                lappend problems "bit $bit sees $name in wavefronts [join [dict get $seen $key] { and }]"
+            }
+        }
+    }
+    if {[llength $problems]} {
+        error "the operands do not give every bit each input combination once: [join $problems {; }]"
+    }
+}
+
+# Carry into a bit of X + Y + CI
+proc afra_wavefront::carry_into {set bit} {
+    lassign $set x y ci
+    set mask [expr {(1 << $bit) - 1}]
+    return [expr {((($x & $mask) + ($y & $mask) + $ci) >> $bit) & 1}]
+}
+
+# Operands of a deck's heading, as {X Y CI} for each wavefront
+proc afra_wavefront::deck_operands {path} {
+    if {![file exists $path]} {
+        error "no deck $path"
+    }
+    set chan [open $path r]
+    set lines [lsearch -all -inline -glob [split [read $chan] \n] {\* Operands X + Y + CI:*}]
+    close $chan
+    if {[llength $lines] != 1} {
+        error "$path has [llength $lines] operands lines, not one"
+    }
+    set sets {}
+    foreach text [split [string range [lindex $lines 0] [string length "* Operands X + Y + CI:"] end] ,] {
+        if {![regexp {^\s*(\d+) \+ (\d+) \+ (\d+)\s*$} $text -> x y ci]} {
+            error "$path has operands '[string trim $text]', not X + Y + CI"
+        }
+        lappend sets [list $x $y $ci]
+    }
+    return $sets
 }
 
 # Times are {offset periods}, that is offset + periods x period.
@@ -202,6 +287,7 @@ proc afra_wavefront::deck {style root} {
     lappend lines "* Written by benches/wavefront.tcl (make benches); change the generator, not this file."
     lappend lines "* The run defines period and vdd and includes the models and cells before this deck."
     lappend lines "* Operands X + Y + CI: [join [lmap set [operands] {join $set { + }}] {, }]"
+    lappend lines "* Wavefronts 2 to 9 give every bit's full adder each of its 8 input combinations once."
     lappend lines ""
     lappend lines "vss vss 0 0"
     lappend lines "vadder vdd_adder 0 {vdd}"
@@ -524,6 +610,9 @@ proc afra_wavefront::run {style root} {
     set period [period $corner]
     set dir $::env(SIGNOFF_DIR)
     set deck [file join $root benches wavefront_$style.sp]
+    if {[deck_operands $deck] ne [operands]} {
+        error "$deck holds other operands than the bench; make benches writes it again"
+    }
     set missing [missing_nets $::env(SIGNOFF_NETLIST) [top $style] [afra_reset::inner_rails]]
     if {[llength $missing]} {
         error "the extracted [top $style] has no net [join $missing {, }], so its gate outputs cannot be probed"

@@ -1,7 +1,8 @@
 * wavefront_static: adder4_static through 9 DATA and NULL wavefronts and a reset from DATA
 * Written by benches/wavefront.tcl (make benches); change the generator, not this file.
 * The run defines period and vdd and includes the models and cells before this deck.
-* Operands X + Y + CI: 15 + 0 + 1, 10 + 7 + 0, 2 + 13 + 1, 10 + 7 + 0, 10 + 10 + 1, 2 + 4 + 0, 14 + 11 + 0, 13 + 10 + 1, 11 + 14 + 1
+* Operands X + Y + CI: 15 + 0 + 1, 0 + 0 + 0, 0 + 14 + 1, 14 + 1 + 0, 4 + 5 + 1, 11 + 10 + 0, 1 + 14 + 1, 15 + 1 + 0, 15 + 15 + 1
+* Wavefronts 2 to 9 give every bit's full adder each of its 8 input combinations once.
 
 vss vss 0 0
 vadder vdd_adder 0 {vdd}
@@ -12,79 +13,82 @@ vx0_0 source_x0_0 0 pwl( 0 0 {2e-09+1*period} 0 {2.161e-09+1*period} {vdd} {2e-0
 + {2.161e-09+1.5*period} 0 {2e-09+2*period} 0 {2.161e-09+2*period} {vdd} {2e-09+2.5*period} {vdd}
 + {2.161e-09+2.5*period} 0 {2e-09+3*period} 0 {2.161e-09+3*period} {vdd} {2e-09+3.5*period} {vdd}
 + {2.161e-09+3.5*period} 0 {2e-09+4*period} 0 {2.161e-09+4*period} {vdd} {2e-09+4.5*period} {vdd}
-+ {2.161e-09+4.5*period} 0 {2e-09+5*period} 0 {2.161e-09+5*period} {vdd} {2e-09+5.5*period} {vdd}
-+ {2.161e-09+5.5*period} 0 {2e-09+6*period} 0 {2.161e-09+6*period} {vdd} {2e-09+6.5*period} {vdd}
-+ {2.161e-09+6.5*period} 0 )
++ {2.161e-09+4.5*period} 0 )
 xdrive_x0_0_a source_x0_0 drive_x0_0 vdd_drive vss afra_inv_1
 xdrive_x0_0_b drive_x0_0 x0_0 vdd_drive vss afra_inv_1
-vx0_1 source_x0_1 0 pwl( 0 0 {2e-09+7*period} 0 {2.161e-09+7*period} {vdd} {2e-09+7.5*period} {vdd}
-+ {2.161e-09+7.5*period} 0 )
+vx0_1 source_x0_1 0 pwl( 0 0 {2e-09+1*period} 0 {2.161e-09+1*period} {vdd} {2e-09+1.5*period} {vdd}
++ {2.161e-09+1.5*period} 0 {2e-09+2*period} 0 {2.161e-09+2*period} {vdd} {2e-09+2.5*period} {vdd}
++ {2.161e-09+2.5*period} 0 {2e-09+4*period} 0 {2.161e-09+4*period} {vdd} {2e-09+4.5*period} {vdd}
++ {2.161e-09+4.5*period} 0 {2e-09+6*period} 0 {2.161e-09+6*period} {vdd} {2e-09+6.5*period} {vdd}
++ {2.161e-09+6.5*period} 0 )
 xdrive_x0_1_a source_x0_1 drive_x0_1 vdd_drive vss afra_inv_1
 xdrive_x0_1_b drive_x0_1 x0_1 vdd_drive vss afra_inv_1
 vx0_2 source_x0_2 0 pwl( 0 0 {2e-09+1*period} 0 {2.161e-09+1*period} {vdd} {2e-09+1.5*period} {vdd}
 + {2.161e-09+1.5*period} 0 {2e-09+2*period} 0 {2.161e-09+2*period} {vdd} {2e-09+2.5*period} {vdd}
-+ {2.161e-09+2.5*period} 0 {2e-09+3*period} 0 {2.161e-09+3*period} {vdd} {2e-09+3.5*period} {vdd}
-+ {2.161e-09+3.5*period} 0 {2e-09+4*period} 0 {2.161e-09+4*period} {vdd} {2e-09+4.5*period} {vdd}
-+ {2.161e-09+4.5*period} 0 {2e-09+5*period} 0 {2.161e-09+5*period} {vdd} {2e-09+5.5*period} {vdd}
-+ {2.161e-09+5.5*period} 0 {2e-09+8*period} 0 {2.161e-09+8*period} {vdd} {2e-09+8.5*period} {vdd}
-+ {2.161e-09+8.5*period} 0 )
++ {2.161e-09+2.5*period} 0 {2e-09+5*period} 0 {2.161e-09+5*period} {vdd} {2e-09+5.5*period} {vdd}
++ {2.161e-09+5.5*period} 0 {2e-09+6*period} 0 {2.161e-09+6*period} {vdd} {2e-09+6.5*period} {vdd}
++ {2.161e-09+6.5*period} 0 )
 xdrive_x0_2_a source_x0_2 drive_x0_2 vdd_drive vss afra_inv_1
 xdrive_x0_2_b drive_x0_2 x0_2 vdd_drive vss afra_inv_1
-vx0_3 source_x0_3 0 pwl( 0 0 {2e-09+2*period} 0 {2.161e-09+2*period} {vdd} {2e-09+2.5*period} {vdd}
-+ {2.161e-09+2.5*period} 0 {2e-09+5*period} 0 {2.161e-09+5*period} {vdd} {2e-09+5.5*period} {vdd}
-+ {2.161e-09+5.5*period} 0 )
+vx0_3 source_x0_3 0 pwl( 0 0 {2e-09+1*period} 0 {2.161e-09+1*period} {vdd} {2e-09+1.5*period} {vdd}
++ {2.161e-09+1.5*period} 0 {2e-09+2*period} 0 {2.161e-09+2*period} {vdd} {2e-09+2.5*period} {vdd}
++ {2.161e-09+2.5*period} 0 {2e-09+4*period} 0 {2.161e-09+4*period} {vdd} {2e-09+4.5*period} {vdd}
++ {2.161e-09+4.5*period} 0 {2e-09+6*period} 0 {2.161e-09+6*period} {vdd} {2e-09+6.5*period} {vdd}
++ {2.161e-09+6.5*period} 0 )
 xdrive_x0_3_a source_x0_3 drive_x0_3 vdd_drive vss afra_inv_1
 xdrive_x0_3_b drive_x0_3 x0_3 vdd_drive vss afra_inv_1
 vx1_0 source_x1_0 0 pwl( 0 0 2e-09 0 2.161e-09 {vdd} {2e-09+0.5*period} {vdd} {2.161e-09+0.5*period} 0
++ {2e-09+5*period} 0 {2.161e-09+5*period} {vdd} {2e-09+5.5*period} {vdd} {2.161e-09+5.5*period} 0
++ {2e-09+6*period} 0 {2.161e-09+6*period} {vdd} {2e-09+6.5*period} {vdd} {2.161e-09+6.5*period} 0
 + {2e-09+7*period} 0 {2.161e-09+7*period} {vdd} {2e-09+7.5*period} {vdd} {2.161e-09+7.5*period} 0
 + {2e-09+8*period} 0 {2.161e-09+8*period} {vdd} {2e-09+8.5*period} {vdd} {2.161e-09+8.5*period} 0
 + {2e-09+9*period} 0 {2.161e-09+9*period} {vdd} {2e-09+9.5*period} {vdd} {2.161e-09+9.5*period} 0 )
 xdrive_x1_0_a source_x1_0 drive_x1_0 vdd_drive vss afra_inv_1
 xdrive_x1_0_b drive_x1_0 x1_0 vdd_drive vss afra_inv_1
 vx1_1 source_x1_1 0 pwl( 0 0 2e-09 0 2.161e-09 {vdd} {2e-09+0.5*period} {vdd} {2.161e-09+0.5*period} 0
-+ {2e-09+1*period} 0 {2.161e-09+1*period} {vdd} {2e-09+1.5*period} {vdd} {2.161e-09+1.5*period} 0
-+ {2e-09+2*period} 0 {2.161e-09+2*period} {vdd} {2e-09+2.5*period} {vdd} {2.161e-09+2.5*period} 0
 + {2e-09+3*period} 0 {2.161e-09+3*period} {vdd} {2e-09+3.5*period} {vdd} {2.161e-09+3.5*period} 0
-+ {2e-09+4*period} 0 {2.161e-09+4*period} {vdd} {2e-09+4.5*period} {vdd} {2.161e-09+4.5*period} 0
 + {2e-09+5*period} 0 {2.161e-09+5*period} {vdd} {2e-09+5.5*period} {vdd} {2.161e-09+5.5*period} 0
-+ {2e-09+6*period} 0 {2.161e-09+6*period} {vdd} {2e-09+6.5*period} {vdd} {2.161e-09+6.5*period} 0
++ {2e-09+7*period} 0 {2.161e-09+7*period} {vdd} {2e-09+7.5*period} {vdd} {2.161e-09+7.5*period} 0
 + {2e-09+8*period} 0 {2.161e-09+8*period} {vdd} {2e-09+8.5*period} {vdd} {2.161e-09+8.5*period} 0
 + {2e-09+9*period} 0 {2.161e-09+9*period} {vdd} {2e-09+9.5*period} {vdd} {2.161e-09+9.5*period} 0 )
 xdrive_x1_1_a source_x1_1 drive_x1_1 vdd_drive vss afra_inv_1
 xdrive_x1_1_b drive_x1_1 x1_1 vdd_drive vss afra_inv_1
 vx1_2 source_x1_2 0 pwl( 0 0 2e-09 0 2.161e-09 {vdd} {2e-09+0.5*period} {vdd} {2.161e-09+0.5*period} 0
-+ {2e-09+6*period} 0 {2.161e-09+6*period} {vdd} {2e-09+6.5*period} {vdd} {2.161e-09+6.5*period} 0
++ {2e-09+3*period} 0 {2.161e-09+3*period} {vdd} {2e-09+3.5*period} {vdd} {2.161e-09+3.5*period} 0
++ {2e-09+4*period} 0 {2.161e-09+4*period} {vdd} {2e-09+4.5*period} {vdd} {2.161e-09+4.5*period} 0
 + {2e-09+7*period} 0 {2.161e-09+7*period} {vdd} {2e-09+7.5*period} {vdd} {2.161e-09+7.5*period} 0
++ {2e-09+8*period} 0 {2.161e-09+8*period} {vdd} {2e-09+8.5*period} {vdd} {2.161e-09+8.5*period} 0
 + {2e-09+9*period} 0 {2.161e-09+9*period} {vdd} {2e-09+9.5*period} {vdd} {2.161e-09+9.5*period} 0 )
 xdrive_x1_2_a source_x1_2 drive_x1_2 vdd_drive vss afra_inv_1
 xdrive_x1_2_b drive_x1_2 x1_2 vdd_drive vss afra_inv_1
 vx1_3 source_x1_3 0 pwl( 0 0 2e-09 0 2.161e-09 {vdd} {2e-09+0.5*period} {vdd} {2.161e-09+0.5*period} 0
-+ {2e-09+1*period} 0 {2.161e-09+1*period} {vdd} {2e-09+1.5*period} {vdd} {2.161e-09+1.5*period} 0
 + {2e-09+3*period} 0 {2.161e-09+3*period} {vdd} {2e-09+3.5*period} {vdd} {2.161e-09+3.5*period} 0
-+ {2e-09+4*period} 0 {2.161e-09+4*period} {vdd} {2e-09+4.5*period} {vdd} {2.161e-09+4.5*period} 0
-+ {2e-09+6*period} 0 {2.161e-09+6*period} {vdd} {2e-09+6.5*period} {vdd} {2.161e-09+6.5*period} 0
++ {2e-09+5*period} 0 {2.161e-09+5*period} {vdd} {2e-09+5.5*period} {vdd} {2.161e-09+5.5*period} 0
 + {2e-09+7*period} 0 {2.161e-09+7*period} {vdd} {2e-09+7.5*period} {vdd} {2.161e-09+7.5*period} 0
 + {2e-09+8*period} 0 {2.161e-09+8*period} {vdd} {2e-09+8.5*period} {vdd} {2.161e-09+8.5*period} 0
 + {2e-09+9*period} 0 {2.161e-09+9*period} {vdd} {2e-09+9.5*period} {vdd} {2.161e-09+9.5*period} 0 )
 xdrive_x1_3_a source_x1_3 drive_x1_3 vdd_drive vss afra_inv_1
 xdrive_x1_3_b drive_x1_3 x1_3 vdd_drive vss afra_inv_1
 vy0_0 source_y0_0 0 pwl( 0 0 2e-09 0 2.161e-09 {vdd} {2e-09+0.5*period} {vdd} {2.161e-09+0.5*period} 0
-+ {2e-09+4*period} 0 {2.161e-09+4*period} {vdd} {2e-09+4.5*period} {vdd} {2.161e-09+4.5*period} 0
++ {2e-09+1*period} 0 {2.161e-09+1*period} {vdd} {2e-09+1.5*period} {vdd} {2.161e-09+1.5*period} 0
++ {2e-09+2*period} 0 {2.161e-09+2*period} {vdd} {2e-09+2.5*period} {vdd} {2.161e-09+2.5*period} 0
 + {2e-09+5*period} 0 {2.161e-09+5*period} {vdd} {2e-09+5.5*period} {vdd} {2.161e-09+5.5*period} 0
-+ {2e-09+7*period} 0 {2.161e-09+7*period} {vdd} {2e-09+7.5*period} {vdd} {2.161e-09+7.5*period} 0
-+ {2e-09+8*period} 0 {2.161e-09+8*period} {vdd} {2e-09+8.5*period} {vdd} {2.161e-09+8.5*period} 0
++ {2e-09+6*period} 0 {2.161e-09+6*period} {vdd} {2e-09+6.5*period} {vdd} {2.161e-09+6.5*period} 0
 + {2e-09+9*period} 0 {2.161e-09+9*period} {vdd} {2e-09+9.5*period} {vdd} {2.161e-09+9.5*period} 0 )
 xdrive_y0_0_a source_y0_0 drive_y0_0 vdd_drive vss afra_inv_1
 xdrive_y0_0_b drive_y0_0 y0_0 vdd_drive vss afra_inv_1
 vy0_1 source_y0_1 0 pwl( 0 0 2e-09 0 2.161e-09 {vdd} {2e-09+0.5*period} {vdd} {2.161e-09+0.5*period} 0
-+ {2e-09+2*period} 0 {2.161e-09+2*period} {vdd} {2e-09+2.5*period} {vdd} {2.161e-09+2.5*period} 0
-+ {2e-09+5*period} 0 {2.161e-09+5*period} {vdd} {2e-09+5.5*period} {vdd} {2.161e-09+5.5*period} 0
++ {2e-09+1*period} 0 {2.161e-09+1*period} {vdd} {2e-09+1.5*period} {vdd} {2.161e-09+1.5*period} 0
++ {2e-09+3*period} 0 {2.161e-09+3*period} {vdd} {2e-09+3.5*period} {vdd} {2.161e-09+3.5*period} 0
++ {2e-09+4*period} 0 {2.161e-09+4*period} {vdd} {2e-09+4.5*period} {vdd} {2.161e-09+4.5*period} 0
++ {2e-09+7*period} 0 {2.161e-09+7*period} {vdd} {2e-09+7.5*period} {vdd} {2.161e-09+7.5*period} 0
 + {2e-09+9*period} 0 {2.161e-09+9*period} {vdd} {2e-09+9.5*period} {vdd} {2.161e-09+9.5*period} 0 )
 xdrive_y0_1_a source_y0_1 drive_y0_1 vdd_drive vss afra_inv_1
 xdrive_y0_1_b drive_y0_1 y0_1 vdd_drive vss afra_inv_1
 vy0_2 source_y0_2 0 pwl( 0 0 2e-09 0 2.161e-09 {vdd} {2e-09+0.5*period} {vdd} {2.161e-09+0.5*period} 0
-+ {2e-09+4*period} 0 {2.161e-09+4*period} {vdd} {2e-09+4.5*period} {vdd} {2.161e-09+4.5*period} 0
-+ {2e-09+6*period} 0 {2.161e-09+6*period} {vdd} {2e-09+6.5*period} {vdd} {2.161e-09+6.5*period} 0
++ {2e-09+1*period} 0 {2.161e-09+1*period} {vdd} {2e-09+1.5*period} {vdd} {2.161e-09+1.5*period} 0
++ {2e-09+3*period} 0 {2.161e-09+3*period} {vdd} {2e-09+3.5*period} {vdd} {2.161e-09+3.5*period} 0
++ {2e-09+5*period} 0 {2.161e-09+5*period} {vdd} {2e-09+5.5*period} {vdd} {2.161e-09+5.5*period} 0
 + {2e-09+7*period} 0 {2.161e-09+7*period} {vdd} {2e-09+7.5*period} {vdd} {2.161e-09+7.5*period} 0
 + {2e-09+9*period} 0 {2.161e-09+9*period} {vdd} {2e-09+9.5*period} {vdd} {2.161e-09+9.5*period} 0 )
 xdrive_y0_2_a source_y0_2 drive_y0_2 vdd_drive vss afra_inv_1
@@ -92,53 +96,50 @@ xdrive_y0_2_b drive_y0_2 y0_2 vdd_drive vss afra_inv_1
 vy0_3 source_y0_3 0 pwl( 0 0 2e-09 0 2.161e-09 {vdd} {2e-09+0.5*period} {vdd} {2.161e-09+0.5*period} 0
 + {2e-09+1*period} 0 {2.161e-09+1*period} {vdd} {2e-09+1.5*period} {vdd} {2.161e-09+1.5*period} 0
 + {2e-09+3*period} 0 {2.161e-09+3*period} {vdd} {2e-09+3.5*period} {vdd} {2.161e-09+3.5*period} 0
-+ {2e-09+5*period} 0 {2.161e-09+5*period} {vdd} {2e-09+5.5*period} {vdd} {2.161e-09+5.5*period} 0
++ {2e-09+4*period} 0 {2.161e-09+4*period} {vdd} {2e-09+4.5*period} {vdd} {2.161e-09+4.5*period} 0
++ {2e-09+7*period} 0 {2.161e-09+7*period} {vdd} {2e-09+7.5*period} {vdd} {2.161e-09+7.5*period} 0
 + {2e-09+9*period} 0 {2.161e-09+9*period} {vdd} {2e-09+9.5*period} {vdd} {2.161e-09+9.5*period} 0 )
 xdrive_y0_3_a source_y0_3 drive_y0_3 vdd_drive vss afra_inv_1
 xdrive_y0_3_b drive_y0_3 y0_3 vdd_drive vss afra_inv_1
-vy1_0 source_y1_0 0 pwl( 0 0 {2e-09+1*period} 0 {2.161e-09+1*period} {vdd} {2e-09+1.5*period} {vdd}
-+ {2.161e-09+1.5*period} 0 {2e-09+2*period} 0 {2.161e-09+2*period} {vdd} {2e-09+2.5*period} {vdd}
-+ {2.161e-09+2.5*period} 0 {2e-09+3*period} 0 {2.161e-09+3*period} {vdd} {2e-09+3.5*period} {vdd}
-+ {2.161e-09+3.5*period} 0 {2e-09+6*period} 0 {2.161e-09+6*period} {vdd} {2e-09+6.5*period} {vdd}
-+ {2.161e-09+6.5*period} 0 )
+vy1_0 source_y1_0 0 pwl( 0 0 {2e-09+3*period} 0 {2.161e-09+3*period} {vdd} {2e-09+3.5*period} {vdd}
++ {2.161e-09+3.5*period} 0 {2e-09+4*period} 0 {2.161e-09+4*period} {vdd} {2e-09+4.5*period} {vdd}
++ {2.161e-09+4.5*period} 0 {2e-09+7*period} 0 {2.161e-09+7*period} {vdd} {2e-09+7.5*period} {vdd}
++ {2.161e-09+7.5*period} 0 {2e-09+8*period} 0 {2.161e-09+8*period} {vdd} {2e-09+8.5*period} {vdd}
++ {2.161e-09+8.5*period} 0 )
 xdrive_y1_0_a source_y1_0 drive_y1_0 vdd_drive vss afra_inv_1
 xdrive_y1_0_b drive_y1_0 y1_0 vdd_drive vss afra_inv_1
-vy1_1 source_y1_1 0 pwl( 0 0 {2e-09+1*period} 0 {2.161e-09+1*period} {vdd} {2e-09+1.5*period} {vdd}
-+ {2.161e-09+1.5*period} 0 {2e-09+3*period} 0 {2.161e-09+3*period} {vdd} {2e-09+3.5*period} {vdd}
-+ {2.161e-09+3.5*period} 0 {2e-09+4*period} 0 {2.161e-09+4*period} {vdd} {2e-09+4.5*period} {vdd}
-+ {2.161e-09+4.5*period} 0 {2e-09+6*period} 0 {2.161e-09+6*period} {vdd} {2e-09+6.5*period} {vdd}
-+ {2.161e-09+6.5*period} 0 {2e-09+7*period} 0 {2.161e-09+7*period} {vdd} {2e-09+7.5*period} {vdd}
-+ {2.161e-09+7.5*period} 0 {2e-09+8*period} 0 {2.161e-09+8*period} {vdd} {2e-09+8.5*period} {vdd}
+vy1_1 source_y1_1 0 pwl( 0 0 {2e-09+2*period} 0 {2.161e-09+2*period} {vdd} {2e-09+2.5*period} {vdd}
++ {2.161e-09+2.5*period} 0 {2e-09+5*period} 0 {2.161e-09+5*period} {vdd} {2e-09+5.5*period} {vdd}
++ {2.161e-09+5.5*period} 0 {2e-09+6*period} 0 {2.161e-09+6*period} {vdd} {2e-09+6.5*period} {vdd}
++ {2.161e-09+6.5*period} 0 {2e-09+8*period} 0 {2.161e-09+8*period} {vdd} {2e-09+8.5*period} {vdd}
 + {2.161e-09+8.5*period} 0 )
 xdrive_y1_1_a source_y1_1 drive_y1_1 vdd_drive vss afra_inv_1
 xdrive_y1_1_b drive_y1_1 y1_1 vdd_drive vss afra_inv_1
-vy1_2 source_y1_2 0 pwl( 0 0 {2e-09+1*period} 0 {2.161e-09+1*period} {vdd} {2e-09+1.5*period} {vdd}
-+ {2.161e-09+1.5*period} 0 {2e-09+2*period} 0 {2.161e-09+2*period} {vdd} {2e-09+2.5*period} {vdd}
-+ {2.161e-09+2.5*period} 0 {2e-09+3*period} 0 {2.161e-09+3*period} {vdd} {2e-09+3.5*period} {vdd}
-+ {2.161e-09+3.5*period} 0 {2e-09+5*period} 0 {2.161e-09+5*period} {vdd} {2e-09+5.5*period} {vdd}
-+ {2.161e-09+5.5*period} 0 {2e-09+8*period} 0 {2.161e-09+8*period} {vdd} {2e-09+8.5*period} {vdd}
+vy1_2 source_y1_2 0 pwl( 0 0 {2e-09+2*period} 0 {2.161e-09+2*period} {vdd} {2e-09+2.5*period} {vdd}
++ {2.161e-09+2.5*period} 0 {2e-09+4*period} 0 {2.161e-09+4*period} {vdd} {2e-09+4.5*period} {vdd}
++ {2.161e-09+4.5*period} 0 {2e-09+6*period} 0 {2.161e-09+6*period} {vdd} {2e-09+6.5*period} {vdd}
++ {2.161e-09+6.5*period} 0 {2e-09+8*period} 0 {2.161e-09+8*period} {vdd} {2e-09+8.5*period} {vdd}
 + {2.161e-09+8.5*period} 0 )
 xdrive_y1_2_a source_y1_2 drive_y1_2 vdd_drive vss afra_inv_1
 xdrive_y1_2_b drive_y1_2 y1_2 vdd_drive vss afra_inv_1
 vy1_3 source_y1_3 0 pwl( 0 0 {2e-09+2*period} 0 {2.161e-09+2*period} {vdd} {2e-09+2.5*period} {vdd}
-+ {2.161e-09+2.5*period} 0 {2e-09+4*period} 0 {2.161e-09+4*period} {vdd} {2e-09+4.5*period} {vdd}
-+ {2.161e-09+4.5*period} 0 {2e-09+6*period} 0 {2.161e-09+6*period} {vdd} {2e-09+6.5*period} {vdd}
-+ {2.161e-09+6.5*period} 0 {2e-09+7*period} 0 {2.161e-09+7*period} {vdd} {2e-09+7.5*period} {vdd}
-+ {2.161e-09+7.5*period} 0 {2e-09+8*period} 0 {2.161e-09+8*period} {vdd} {2e-09+8.5*period} {vdd}
++ {2.161e-09+2.5*period} 0 {2e-09+5*period} 0 {2.161e-09+5*period} {vdd} {2e-09+5.5*period} {vdd}
++ {2.161e-09+5.5*period} 0 {2e-09+6*period} 0 {2.161e-09+6*period} {vdd} {2e-09+6.5*period} {vdd}
++ {2.161e-09+6.5*period} 0 {2e-09+8*period} 0 {2.161e-09+8*period} {vdd} {2e-09+8.5*period} {vdd}
 + {2.161e-09+8.5*period} 0 )
 xdrive_y1_3_a source_y1_3 drive_y1_3 vdd_drive vss afra_inv_1
 xdrive_y1_3_b drive_y1_3 y1_3 vdd_drive vss afra_inv_1
 vci0 source_ci0 0 pwl( 0 0 {2e-09+1*period} 0 {2.161e-09+1*period} {vdd} {2e-09+1.5*period} {vdd}
 + {2.161e-09+1.5*period} 0 {2e-09+3*period} 0 {2.161e-09+3*period} {vdd} {2e-09+3.5*period} {vdd}
 + {2.161e-09+3.5*period} 0 {2e-09+5*period} 0 {2.161e-09+5*period} {vdd} {2e-09+5.5*period} {vdd}
-+ {2.161e-09+5.5*period} 0 {2e-09+6*period} 0 {2.161e-09+6*period} {vdd} {2e-09+6.5*period} {vdd}
-+ {2.161e-09+6.5*period} 0 )
++ {2.161e-09+5.5*period} 0 {2e-09+7*period} 0 {2.161e-09+7*period} {vdd} {2e-09+7.5*period} {vdd}
++ {2.161e-09+7.5*period} 0 )
 xdrive_ci0_a source_ci0 drive_ci0 vdd_drive vss afra_inv_1
 xdrive_ci0_b drive_ci0 ci0 vdd_drive vss afra_inv_1
 vci1 source_ci1 0 pwl( 0 0 2e-09 0 2.161e-09 {vdd} {2e-09+0.5*period} {vdd} {2.161e-09+0.5*period} 0
 + {2e-09+2*period} 0 {2.161e-09+2*period} {vdd} {2e-09+2.5*period} {vdd} {2.161e-09+2.5*period} 0
 + {2e-09+4*period} 0 {2.161e-09+4*period} {vdd} {2e-09+4.5*period} {vdd} {2.161e-09+4.5*period} 0
-+ {2e-09+7*period} 0 {2.161e-09+7*period} {vdd} {2e-09+7.5*period} {vdd} {2.161e-09+7.5*period} 0
++ {2e-09+6*period} 0 {2.161e-09+6*period} {vdd} {2e-09+6.5*period} {vdd} {2.161e-09+6.5*period} 0
 + {2e-09+8*period} 0 {2.161e-09+8*period} {vdd} {2e-09+8.5*period} {vdd} {2.161e-09+8.5*period} 0
 + {2e-09+9*period} 0 {2.161e-09+9*period} {vdd} {2e-09+9.5*period} {vdd} {2.161e-09+9.5*period} 0 )
 xdrive_ci1_a source_ci1 drive_ci1 vdd_drive vss afra_inv_1

@@ -306,7 +306,7 @@ P13 needs no change in the project. A random fault draw left afra_th22n_1 with i
 Fifth review
 ------------
 
-This finding came from the fifth review of the plan, after the static adder's supply figures had landed. P16 adds a routed block and changes no cell or measured adder.
+These findings came from the fifth review of the plan, after the static adder's supply figures had landed. P15 changes the wavefront bench's operands and with them every supply figure. P16 adds a routed block. Neither changes a cell or the routed static adder.
 
 .. list-table::
    :header-rows: 1
@@ -317,10 +317,13 @@ This finding came from the fifth review of the plan, after the static adder's su
      - Severity
      - Fix
      - Covered by
+   * - P15
+     - The wavefront bench stands in for logic and arcs on the extracted adder, and its eight operand sets in wavefronts 2 to 9, drawn from seed 1913, gave each bit's full adder only 4 or 5 of its 8 input combinations. Bit 3 never saw 0 + 0 + 1, 0 + 1 + 0 or 1 + 0 + 0, so its carry gate co0 was only set by 0 + 0 + 0, where all three set paths conduct. In a seeded draw of single-transistor faults in the extracted adder, the open NMOS from VSS to xfa3_co0_n2 with gate Y0[3] passed the bench at tt with errors = 0.
+     - serious
+     - benches/wavefront.tcl derives wavefronts 2 to 9 so that every bit's full adder sees each combination of x, y and carry in exactly once, and needs no seed. Bit 0 takes x y c from the three bits of the set's index, and at every higher bit the four sets with carry 0 and the four with carry 1 each take x y = 00, 01, 10 and 11 in turn. The sets are 0 + 0 + 0, 0 + 14 + 1, 14 + 1 + 0, 4 + 5 + 1, 11 + 10 + 0, 1 + 14 + 1, 15 + 1 + 0 and 15 + 15 + 1. The generator refuses sets that miss or repeat a combination, and the run refuses a deck whose operands line is not the bench's. The 11 faults of the same draw in hold networks stay the row score:fault_draw_block:hold_networks, because no wavefront holds a partial input set. The hysteresis bench judges each cell's holds, and LVS ties every instance to its cell.
+     - tests/wavefront.test (operands-cover, coverage-one-bit, coverage-repeated, coverage-missing, coverage-largest, coverage-garbled, deck-operands and run-stale-deck), signoff rebuilt (the committed deck equals the one just built) and signoff spec wavefront_static (errors = 0 at tt and ss). With the new operands, one run of the bench at tt on a copy of signoff's extraction of adder4_static with that NMOS removed gave errors = 2 (DATA 4, 14 + 1 + 0, with S1[3] and CO0 under 90% of VDD), against errors = 0 for the unfaulted adder. That run was made outside CI, in the work tree of the change that brought the operands.
    * - P16
      - The library block of signoff's ``routed`` check and the adder4_static block that the wavefront bench measures were one routed GDS. A spare of each new row cell on the adder's nets would have loaded the measured adder and added its current to the supply figures, so that the styles' adders would no longer be the same circuit.
      - serious
      - library_block is routed in a run of its own (blocks/library_block.tcl and the Makefile's block rule). It holds every instance of adder4_static and one spare of each row cell drawn after it, with the spare's inputs on the adder's input nets and its output on a net that nothing reads. ``[routed]`` names its database and GDS, and adder4_static keeps its own cells only.
      - signoff routed on library_block (every row cell as now drawn, LVS and the kit's DRC), signoff rebuilt (the committed netlists and LEF of adder4_static equal the ones just built), tests/proof.test (the library-* cases) and tests/gatesim.test (library-block-passes, the 512 wavefronts on the routed library block).
-
-P15, which gives every bit of the adder all eight input combinations in wavefronts 2 to 9, changes the wavefront bench's workload and is not built in this change.

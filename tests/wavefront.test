@@ -128,10 +128,130 @@ proc late_rise {waves vector start} {
     return [retime [dict get $waves $vector] [list $move $start [expr {$move + 100e-12}] [expr {$start + 100e-12}]]]
 }
 
-test operands-fixed "nine wavefronts from the fixed seed, a full ripple first" -body {
-    set first [afra_wavefront::operands]
-    list [llength $first] [lindex $first 0] [expr {$first eq [afra_wavefront::operands]}]
-} -result {9 {15 0 1} 1}
+# Operands. Wavefronts 2 to 9 give every bit each of its 8 input
+# combinations once, and the first and tenth are a full ripple.
+set derived [afra_wavefront::operands]
+
+proc coverage_error {sets} {
+    if {[catch {afra_wavefront::coverage $sets 2} message]} {
+        return $message
+    }
+    return ""
+}
+
+# Problems that a coverage error names, one a line
+proc problems {message} {
+    set prefix "the operands do not give every bit each input combination once: "
+    if {![string match "$prefix*" $message]} {
+        return [list "not a coverage error: $message"]
+    }
+    return [split [string range $message [string length $prefix] end] \;]
+}
+
+test operands-derived "a full ripple, then the eight sets of the derivation" -body {
+    list [llength $derived] $derived [expr {$derived eq [afra_wavefront::operands]}]
+} -result {9 {{15 0 1} {0 0 0} {0 14 1} {14 1 0} {4 5 1} {11 10 0} {1 14 1} {15 1 0} {15 15 1}} 1}
+
+test operands-tenth "the tenth DATA set is the first again, before the reset" -body {
+    set last [lindex $steps end-1]
+    list [dict get $last kind] [dict get $last number] [dict get $last operands] [dict get [lindex $steps end] kind]
+} -result {data 10 {15 0 1} reset}
+
+test operands-cover "every bit sees each of its 8 combinations once in wavefronts 2 to 9" -body {
+    coverage_error [lrange $derived 1 end]
+} -result {}
+
+test operands-carry "the carry into a bit is that of the lower bits' sum" -body {
+    list [afra_wavefront::carry_into {15 0 1} 0] [afra_wavefront::carry_into {15 0 1} 4] \
+        [afra_wavefront::carry_into {14 1 0} 3] [afra_wavefront::carry_into {4 5 1} 3] \
+        [afra_wavefront::carry_into {4 5 1} 1]
+} -result {1 1 0 1 1}
+
+# Flipping bit 3 of X in wavefront 4 (14 + 1 + 0, x y c = 1 0 0 at bit 3)
+# gives bit 3 0 0 0 twice and 1 0 0 never, and leaves bits 0 to 2 whole
+test coverage-one-bit "one bit that misses a combination and repeats another is named" -body {
+    set sets [lrange $derived 1 end]
+    lset sets 2 0 [expr {[lindex $sets 2 0] ^ 8}]
+    lsort [lmap problem [problems [coverage_error $sets]] {string trim $problem}]
+} -result {{bit 3 never sees x=1 y=0 c=0} {bit 3 sees x=0 y=0 c=0 in wavefronts 2 and 4}}
+
+test coverage-repeated "a ninth set repeats its combination at every bit" -body {
+    set sets [lrange $derived 1 end]
+    lappend sets [lindex $sets 3]
+    lmap problem [problems [coverage_error $sets]] {string trim $problem}
+} -result {{bit 0 sees x=0 y=1 c=1 in wavefronts 5 and 10} {bit 1 sees x=0 y=0 c=1 in wavefronts 5 and 10} {bit 2 sees x=1 y=1 c=0 in wavefronts 5 and 10} {bit 3 sees x=0 y=0 c=1 in wavefronts 5 and 10}}
+
+test coverage-missing "seven sets miss the last combination at every bit" -body {
+    lmap problem [problems [coverage_error [lrange $derived 1 end-1]]] {string trim $problem}
+} -result {{bit 0 never sees x=1 y=1 c=1} {bit 1 never sees x=1 y=1 c=1} {bit 2 never sees x=1 y=1 c=1} {bit 3 never sees x=1 y=1 c=1}}
+
+test coverage-largest "an operand of 15 is taken and one of 16 is refused" -body {
+    set sets [lrange $derived 1 end]
+    set taken [coverage_error $sets]
+    lset sets 6 0 16
+    list $taken [coverage_error $sets]
+} -result {{} {wavefront 8 has X = '16', not an integer from 0 to 15}}
+
+test coverage-garbled "a garbled operand is refused with its wavefront" -body {
+    set results {}
+    foreach change {{0 1 -1} {1 2 2} {2 0 x3} {3 {4 5}}} {
+        set sets [lrange $derived 1 end]
+        lset sets {*}$change
+        lappend results [coverage_error $sets]
+    }
+    set results
+} -result {{wavefront 2 has Y = '-1', not an integer from 0 to 15} {wavefront 3 has CI = '2', not 0 or 1} {wavefront 4 has X = 'x3', not an integer from 0 to 15} {wavefront 5 has operands '4 5', not X Y CI}}
+
+test deck-operands "the committed deck's operands are the bench's, and cover every bit" -body {
+    set sets [afra_wavefront::deck_operands [file join $root benches wavefront_static.sp]]
+    list [expr {$sets eq $derived}] [coverage_error [lrange $sets 1 end]]
+} -result {1 {}}
+
+proc deck_with {name lines} {
+    makeFile [join [concat {{* wavefront_static: a deck}} $lines {{vss vss 0 0}}] \n] $name
+}
+
+test deck-operands-none "a deck without an operands line is refused" -body {
+    afra_wavefront::deck_operands [deck_with none.sp {}]
+} -returnCodes error -match glob -result {*none.sp has 0 operands lines, not one}
+
+test deck-operands-twice "a deck with two operands lines is refused" -body {
+    set line "* Operands X + Y + CI: 15 + 0 + 1"
+    afra_wavefront::deck_operands [deck_with twice.sp [list $line $line]]
+} -returnCodes error -match glob -result {*twice.sp has 2 operands lines, not one}
+
+test deck-operands-garbled "a garbled operand in the deck's line is refused" -body {
+    afra_wavefront::deck_operands [deck_with garbled.sp {{* Operands X + Y + CI: 15 + 0 + 1, 0 + 0}}]
+} -returnCodes error -match glob -result {*garbled.sp has operands '0 + 0', not X + Y + CI}
+
+test deck-operands-missing "a missing deck is refused" -body {
+    afra_wavefront::deck_operands [file join [temporaryDirectory] nodeck.sp]
+} -returnCodes error -match glob -result {no deck *nodeck.sp}
+
+test run-stale-deck "the run refuses a deck whose operands are not the bench's" -body {
+    set copy [file join [temporaryDirectory] stale]
+    file mkdir [file join $copy benches]
+    set chan [open [file join $root benches wavefront_static.sp] r]
+    set text [read $chan]
+    close $chan
+    set chan [open [file join $copy benches wavefront_static.sp] w]
+    puts -nonewline $chan [string map {"CI: 15 + 0 + 1, 0 + 0 + 0," "CI: 15 + 0 + 1, 0 + 0 + 1,"} $text]
+    close $chan
+    set saved [array get ::env SIGNOFF_*]
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        set ::env($name) x
+    }
+    set ::env(SIGNOFF_CORNER) tt
+    set ::env(SIGNOFF_VDD) 1.2
+    set code [catch {afra_wavefront::run static $copy} message]
+    foreach name {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+        unset ::env($name)
+    }
+    array set ::env $saved
+    list $code $message
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] stale]
+} -match glob -result {1 {*stale/benches/wavefront_static.sp holds other operands than the bench; make benches writes it again}}
 
 test sum-levels "15 + 0 + 1 registers 16" -body {
     set levels [afra_wavefront::output_levels {15 0 1}]
@@ -200,9 +320,9 @@ test null-above-limit "a rail 1 mV above 10% of VDD at the NULL check is an erro
     dict get [evaluate [null_level [expr {0.1 * $vdd + 0.001}]]] errors
 } -result {{NULL 1: S0[1] is 0.121 V at the check, over 10% of VDD}}
 
-# DATA 2 is 10 + 7 + 0 = 17; 19 differs in bit 1
+# DATA 2 is 0 + 0 + 0 = 0; 2 differs in bit 1
 test sum-bit-wrong "a sum one bit wrong is an error on both rails of that bit" -body {
-    dict get [evaluate [good_waves {2 19}]] errors
+    dict get [evaluate [good_waves {2 2}]] errors
 } -result {{DATA 2: S0[1] is 0.000 V at the check, under 90% of VDD} {DATA 2: S1[1] reaches 1.200 V, over 10% of VDD}}
 
 test reset-sets-again "a register that rises after RST falls is an error" -body {

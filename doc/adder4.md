@@ -157,7 +157,11 @@ The wavefront bench drives the extracted adder through nine DATA and NULL wavefr
 | half period | KI falls, NULL is applied | every rail that the sum raises is at or above 90% of VDD, and the other rails have stayed at or below 10% of VDD since the DATA set |
 | period | next wavefront | every rail is at or below 10% of VDD |
 
-The first wavefront is 15 + 0 + 1, which ripples the carry through every bit. The next eight come from a fixed seed: 10 + 7 + 0, 2 + 13 + 1, 10 + 7 + 0, 10 + 10 + 1, 2 + 4 + 0, 14 + 11 + 0, 13 + 10 + 1 and 11 + 14 + 1. A tenth DATA set of 15 + 0 + 1 follows, and at its half period RST rises and NULL is applied while KI stays high. RST is held for the 4.5 ns of the Reset section and then released, and every output rail must stay at or below 10% of VDD for the next period, whether it would set again or was never cleared. The reset follows the ninth wavefront rather than replacing its NULL, so that wavefronts 2 to 9 hold the protocol's own edges only.
+The first wavefront is 15 + 0 + 1, which ripples the carry through every bit. The next eight are the workload that every adder of the study is measured on, and in them each bit's full adder sees each of its 8 combinations of x, y and carry in exactly once: 0 + 0 + 0, 0 + 14 + 1, 14 + 1 + 0, 4 + 5 + 1, 11 + 10 + 0, 1 + 14 + 1, 15 + 1 + 0 and 15 + 15 + 1. The bench derives them and needs no seed. Bit 0 takes x, y and CI from the three bits of the set's number (0 to 7). The carry into every higher bit is then 1 in exactly four sets, and at that bit the four sets with carry 0 take x y = 00, 01, 10 and 11 in turn, as do the four with carry 1.
+
+The bench stands in for the logic check on the extracted adder, so every gate must be set in some wavefront by each input combination that can set it. A TH23 carry gate with two of its inputs high conducts through one set path only, and an open device in that path then leaves its rail low at the check. Eight sets drawn from a seed gave each bit only 4 or 5 of its combinations, and such an open passed (design review P15). The generator refuses sets that miss or repeat a combination at any bit, and the run refuses a committed deck whose operands line differs from the bench's.
+
+A tenth DATA set of 15 + 0 + 1 follows, and at its half period RST rises and NULL is applied while KI stays high. RST is held for the 4.5 ns of the Reset section and then released, and every output rail must stay at or below 10% of VDD for the next period, whether it would set again or was never cleared. The reset follows the ninth wavefront rather than replacing its NULL, so that wavefronts 2 to 9 hold the protocol's own edges only.
 
 Each miss counts once in wavefront_static.errors, which the specification holds at 0 at tt and ss. The bench also prints the latency of every half period, from the 50% point of the drivers' source edge to the last output rail passing 90% of VDD (data_ps_N) or 10% of VDD (null_ps_N), the least margin between the last crossing and the check (data_margin_ps, null_margin_ps), and the gates' NULL latency under reset (reset_null_ps). build/signoff/afra/spec/wavefront_static/CORNER/wavefront.steps lists each half period with its slowest rail. From the adder's supply current over wavefronts 2 to 9 the bench prints the peak current drawn and returned, the charge per wavefront and the spectrum's main lines, which doc/study.md defines and compares between the styles.
 
