@@ -321,7 +321,7 @@ These findings came from the fifth review of the plan, after the static adder's 
      - The wavefront bench stands in for logic and arcs on the extracted adder, and its eight operand sets in wavefronts 2 to 9, drawn from seed 1913, gave each bit's full adder only 4 or 5 of its 8 input combinations. Bit 3 never saw 0 + 0 + 1, 0 + 1 + 0 or 1 + 0 + 0, so its carry gate co0 was only set by 0 + 0 + 0, where all three set paths conduct. In a seeded draw of single-transistor faults in the extracted adder, the open NMOS from VSS to xfa3_co0_n2 with gate Y0[3] passed the bench at tt with errors = 0.
      - serious
      - benches/wavefront.tcl derives wavefronts 2 to 9 so that every bit's full adder sees each combination of x, y and carry in exactly once, and needs no seed. Bit 0 takes x y c from the three bits of the set's index, and at every higher bit the four sets with carry 0 and the four with carry 1 each take x y = 00, 01, 10 and 11 in turn. The sets are 0 + 0 + 0, 0 + 14 + 1, 14 + 1 + 0, 4 + 5 + 1, 11 + 10 + 0, 1 + 14 + 1, 15 + 1 + 0 and 15 + 15 + 1. The generator refuses sets that miss or repeat a combination, and the run refuses a deck whose operands line is not the bench's. The 11 faults of the same draw in hold networks stay the row score:fault_draw_block:hold_networks, because no wavefront holds a partial input set. The hysteresis bench judges each cell's holds, and LVS ties every instance to its cell.
-     - tests/wavefront.test (operands-cover, coverage-one-bit, coverage-repeated, coverage-missing, coverage-largest, coverage-garbled, deck-operands and run-stale-deck), signoff rebuilt (the committed deck equals the one just built) and signoff spec wavefront_static (errors = 0 at tt and ss). With the new operands, one run of the bench at tt on a copy of signoff's extraction of adder4_static with that NMOS removed gave errors = 2 (DATA 4, 14 + 1 + 0, with S1[3] and CO0 under 90% of VDD), against errors = 0 for the unfaulted adder. That run was made outside CI, in the work tree of the change that brought the operands.
+     - tests/wavefront.test (operands-cover, coverage-one-bit, coverage-repeated, coverage-missing, coverage-largest, coverage-garbled, deck-operands and run-stale-deck), signoff rebuilt (the committed deck equals the one just built) and signoff spec wavefront_static (errors = 0 at tt and ss). With the new operands, one run of the bench at tt on a copy of signoff's extraction of adder4_static with that NMOS removed gave errors = 2 (wavefront 4, 14 + 1 + 0, with S1[3] and CO0 under 90% of VDD at the DATA check), against errors = 0 for the unfaulted adder. That run was made outside CI, in the work tree of the change that brought the operands.
    * - P16
      - The library block of signoff's ``routed`` check and the adder4_static block that the wavefront bench measures were one routed GDS. A spare of each new row cell on the adder's nets would have loaded the measured adder and added its current to the supply figures, so that the styles' adders would no longer be the same circuit.
      - serious

@@ -32,7 +32,7 @@ RST clears the ten registers and nothing else. The threshold gates have no reset
 | NULL latency of the gates at ss, schematic netlist, from 15 + 0 + 1 | 2.20 ns, last rail s0_3 |
 | Logic depth of the NULL wavefront | at most 5 gate levels (4 carries and 1 sum) |
 
-The required time is 1.5 times the extracted latency, rounded up to the next 0.5 ns. The extracted latency is the figure wavefront_static.reset_null_ps at ss (2803.8 ps) from the reset step of the wavefront bench below, in `signoff run signoff/afra.toml` at the change that added the bench. It is measured from the 50% point of the drivers' source edge, so it includes the two driving inverters, until the last of the 16 gate outputs falls below 10% of VDD, with RST raised and KI held high. The same step at tt gives 1.75 ns. In that run the bench holds RST for 4.5 ns at both corners and no register sets again. A copy of the deck that releases RST 0.2 ns after NULL is applied (tests/cases/wavefront_early_release.sp) sets S0[0] to S0[3] and CO1 again at tt, and tests/wavefront.test requires those errors.
+The required time is 1.5 times the extracted latency, rounded up to the next 0.5 ns. The extracted latency is the figure wavefront_static.reset_null_ps at ss (2803.8 ps) from the reset step of the wavefront bench below, in the CI run at commit 4667aff, which gave the same figure as the run at the change that added the bench. It is measured from the 50% point of the drivers' source edge, so it includes the two driving inverters, until the last of the 16 gate outputs falls below 10% of VDD, with RST raised and KI held high. The same step at tt gives 1.75 ns. In that run the bench holds RST for 4.5 ns at both corners and no register sets again. A copy of the deck that releases RST 0.2 ns after NULL is applied (tests/cases/wavefront_early_release.sp) sets S0[0] to S0[3] and CO1 again at tt, and tests/wavefront.test requires those errors.
 
 The schematic latency comes from `make reset`, which runs `tclsh benches/reset.tcl ss`: ngspice at mos_ss, 1.08 V and 125 C on the generated SPICE netlist with the cells' schematics, the inputs moving from 15 + 0 + 1 to NULL with a 96.6 ps slew while RST rises, and KI held high. Latency is measured from the inputs' 50% point until the last of the 16 gate outputs falls below 10% of VDD. The schematic run drives the adder's pins directly and its netlist holds no wiring, so its figure is 0.6 ns lower than the extracted one, inverters and wiring together. It was the basis of the earlier 4.0 ns rule, which would have left 1.1 ns over the extracted latency.
 
@@ -165,16 +165,16 @@ A tenth DATA set of 15 + 0 + 1 follows, and at its half period RST rises and NUL
 
 Each miss counts once in wavefront_static.errors, which the specification holds at 0 at tt and ss. The bench also prints the latency of every half period, from the 50% point of the drivers' source edge to the last output rail passing 90% of VDD (data_ps_N) or 10% of VDD (null_ps_N), the least margin between the last crossing and the check (data_margin_ps, null_margin_ps), and the gates' NULL latency under reset (reset_null_ps). build/signoff/afra/spec/wavefront_static/CORNER/wavefront.steps lists each half period with its slowest rail. From the adder's supply current over wavefronts 2 to 9 the bench prints the peak current drawn and returned, the charge per wavefront and the spectrum's main lines, which doc/study.md defines and compares between the styles.
 
-| Figure | tt | ss |
-|---|---|---|
-| Period | 6 ns | 10 ns |
-| Slowest DATA latency | 1705.7 ps (wavefront 3, S0[3]) | 2730.4 ps (wavefront 3, S0[3]) |
-| Slowest NULL latency | 2094.8 ps (wavefront 3, S0[3]) | 3365.0 ps (wavefront 3, S0[3]) |
-| Least margin to the DATA check | 1213.8 ps | 2189.1 ps |
-| Least margin to the NULL check | 824.7 ps | 1554.5 ps |
-| Gates' NULL latency under reset | 1748.8 ps | 2803.8 ps |
-| Errors | 0 | 0 |
+| Figure | tt | ss | tt, seeded sets | ss, seeded sets |
+|---|---|---|---|---|
+| Period | 6 ns | 10 ns | 6 ns | 10 ns |
+| Slowest DATA latency | 1704.5 ps (wavefront 7, S0[3]) | 2728.5 ps (wavefront 7, S0[3]) | 1705.7 ps (wavefront 3, S0[3]) | 2730.4 ps (wavefront 3, S0[3]) |
+| Slowest NULL latency | 2087.1 ps (wavefront 3, S1[3]) | 3350.9 ps (wavefront 3, S1[3]) | 2094.8 ps (wavefront 3, S0[3]) | 3365.0 ps (wavefront 3, S0[3]) |
+| Least margin to the DATA check | 1215.0 ps | 2191.0 ps | 1213.8 ps | 2189.1 ps |
+| Least margin to the NULL check | 832.4 ps | 1568.6 ps | 824.7 ps | 1554.5 ps |
+| Gates' NULL latency under reset | 1748.8 ps | 2803.8 ps | 1748.8 ps | 2803.8 ps |
+| Errors | 0 | 0 | 0 | 0 |
 
-These figures come from `signoff run signoff/afra.toml` at the change that added the bench. The period of 6 ns at tt and 10 ns at ss is held by benches/wavefront.tcl, because signoff refuses parameters on a corner of the locked specification. The bench is therefore a command bench. `tclsh benches/wavefront.tcl run static` writes a deck for SIGNOFF_CORNER in the run's folder that includes signoff's model header, the extracted adder and inverter, `.param period` and the committed deck benches/wavefront_static.sp, runs ngspice with one thread and a 5 ps maximum step, and prints the figures. `make benches` writes the committed deck with `tclsh benches/wavefront.tcl deck static`, and the sign-off holds it equal to the one just built. In the CI run of the change that added the bench (`taskset -c 0,1 bash .ci/run`), ngspice took 189 s at tt and 298 s at ss, the two corners side by side on the two cores.
+The first two columns come from `signoff run signoff/afra.toml`, run by `make test` in the CI run (`taskset -c 0,1 bash .ci/run` on a fresh clone) at commit 4667aff. The last two are those of the eight seeded sets that the bench used before (design review P15), with the same 30-cell netlist and the deck that the CI run at commit f04fb97 measured. They are taken from the CI run at commit da2dcda, which ran that deck again and gave the same supply figures as f04fb97 to the last digit. The slowest wavefronts are now 15 + 1 + 0 (7) and 0 + 14 + 1 (3), whose carries ripple through bits 1 to 3. The period of 6 ns at tt and 10 ns at ss is held by benches/wavefront.tcl, because signoff refuses parameters on a corner of the locked specification. The bench is therefore a command bench. `tclsh benches/wavefront.tcl run static` writes a deck for SIGNOFF_CORNER in the run's folder that includes signoff's model header, the extracted adder and inverter, `.param period` and the committed deck benches/wavefront_static.sp, runs ngspice with one thread and a 5 ps maximum step, and prints the figures. `make benches` writes the committed deck with `tclsh benches/wavefront.tcl deck static`, and the sign-off holds it equal to the one just built. In the CI run at commit 4667aff, ngspice took 157 s at tt and 235 s at ss, the two corners side by side on the two cores.
 
-tests/wavefront.test judges written waves for the bench's own checks: unequal latencies of two rails in both orders, a rail passing 90% of VDD 1 ps before and 1 ps after the DATA check, a rail at 10% of VDD and 1 mV above it at the NULL check, a sum one bit wrong, a register that sets again, one that is never cleared and one at the 10% level after the release, and missing, garbled, short and incomplete wave files. It also runs the early-release case through ngspice at tt on the extracted adder, and sets the first wavefront's latencies from that run beside a second figure. Summing the tt Liberty's delays along the path of 15 + 0 + 1 (the driver pair on CI1, the 1-rail carries of bits 0 to 3, the 0-rail sum of bit 3 and its register), with each net loaded by its fanout's pins and its extracted wiring, gives 1758 ps rising and 2157 ps falling against the simulated 1664 ps from DATA and 2086 ps from NULL. The test requires each within 10% of its own edge's path and outside 10% of the other's.
+tests/wavefront.test judges written waves for the bench's own checks: unequal latencies of two rails in both orders, a rail passing 90% of VDD 1 ps before and 1 ps after the DATA check, a rail at 10% of VDD and 1 mV above it at the NULL check, a sum one bit wrong, a register that sets again, one that is never cleared and one at the 10% level after the release, and missing, garbled, short and incomplete wave files. It holds the committed deck's operands to the bench's and to every combination at every bit, and it requires the generator's check to refuse a bit that misses one combination and repeats another, a ninth set that repeats one at every bit, seven sets that miss one, an operand of 16 and a garbled operand, each with the bit or wavefront named. It also runs the early-release case through ngspice at tt on the extracted adder, and sets the first wavefront's latencies from that run beside a second figure. Summing the tt Liberty's delays along the path of 15 + 0 + 1 (the driver pair on CI1, the 1-rail carries of bits 0 to 3, the 0-rail sum of bit 3 and its register), with each net loaded by its fanout's pins and its extracted wiring, gives 1758 ps rising and 2157 ps falling against the simulated 1664 ps from DATA and 2086 ps from NULL. The test requires each within 10% of its own edge's path and outside 10% of the other's.
