@@ -1,6 +1,6 @@
 # AFRA cell library
 
-CELLS := afra_fill_1 afra_fill_2 afra_inv_1 afra_tap afra_th22n_1 afra_th23s_1 afra_th34w2s_1 afra_th23ss_1
+CELLS := afra_fill_1 afra_fill_2 afra_inv_1 afra_tap afra_th22n_1 afra_th23s_1 afra_th34w2s_1 afra_th23ss_1 afra_th34w2ss_1
 
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
@@ -67,7 +67,7 @@ benches: build/benches/hysteresis_static.sp build/benches/wavefront_static.sp
 # keeper sizing of the semi-static gates, on the schematics and on the
 # extracted netlists of the gates drawn so far
 KEEPER_SCHEMATICS := afra_th23ss_1 afra_th34w2ss_1
-KEEPER_EXTRACTED := afra_th23ss_1
+KEEPER_EXTRACTED := afra_th23ss_1 afra_th34w2ss_1
 
 build/keeper/stamp: benches/keeper.tcl char/deck.tcl char/runner.tcl build/extracted/stamp \
 		$(foreach cell,$(KEEPER_SCHEMATICS),cells/$(cell)/$(cell).spice)
@@ -92,7 +92,7 @@ build/datasheets/stamp: $(LIBS:%=build/lib/%) $(CELLS:%=build/mag/%.mag) build/s
 
 datasheets: build/datasheets/stamp
 	mkdir -p doc/datasheets
-	for cell in $(CELLS); do cp build/datasheets/$$cell.md doc/datasheets/$$cell.md; done
+	cp build/datasheets/*.md doc/datasheets/
 
 # size table from the committed LEF views
 doc: lef

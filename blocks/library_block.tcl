@@ -7,7 +7,7 @@ namespace eval afra_library_block {
     variable module library_block
 
     # one spare of each row cell drawn after the static adder
-    variable spares {afra_th23ss_1}
+    variable spares {afra_th23ss_1 afra_th34w2ss_1}
 
     # adder nets for a spare's input pins, in the pins' order
     variable input_nets {X0[0] Y0[0] CI0 X1[0] Y1[0] CI1 KI RST}

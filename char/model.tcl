@@ -52,6 +52,14 @@ namespace eval afra_model {
             output Z
             state_node X
         }
+        afra_th34w2ss_1 {
+            kind threshold
+            inputs {A B C D}
+            weights {2 1 1 1}
+            threshold 3
+            output Z
+            state_node X
+        }
     }
 }
 

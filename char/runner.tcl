@@ -34,9 +34,11 @@ proc afra_runner::launch {} {
         set job [lindex $queue 0]
         set queue [lrange $queue 1 end]
         # The shell stays until ngspice ends, so the pipe closes only then
-        # and closing it never blocks the other runs.
+        # and closing it never blocks the other runs.  The kit's .spiceinit
+        # finds its models through PDK, so the run names the kit whatever
+        # the caller's PDK says.
         set command {cd "$1" && ngspice -b deck.sp >deck.log 2>&1}
-        set chan [open |[list sh -c $command sh [dict get $job dir]] r]
+        set chan [open |[list env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 sh -c $command sh [dict get $job dir]] r]
         fconfigure $chan -blocking 0
         dict set job started [clock milliseconds]
         fileevent $chan readable [list afra_runner::finished $chan $job]

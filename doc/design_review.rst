@@ -64,7 +64,7 @@ First review
      - A 3x keeper rule at L = 0.13 um needed a 5 um reset stack in semi-static TH34w2.
      - minor
      - Long keepers or two devices in series, the rule stated at VDD/2, and the skewed corners in the semi-static hysteresis runs. The keeper is 0.15/2.0 um with the reset stack on a full 1.04 um finger (K1).
-     - benches/keeper.tcl, which ``make keeper`` and ``make test`` run on the schematics of both semi-static gates and on the extracted afra_th23ss_1 at tt and ss, hot and cold, and at mos_sf and mos_fs at -40 C, tests/keeper.test, and the keeper_widened fault, which signoff logic catches. The hysteresis runs with mismatch and at the skewed corners come with the semi-static hysteresis bench.
+     - benches/keeper.tcl, which ``make keeper`` and ``make test`` run on the schematics and the extracted netlists of both semi-static gates at tt and ss, hot and cold, and at mos_sf and mos_fs at -40 C, tests/keeper.test, and the keeper_widened fault, which signoff logic catches. The hysteresis runs with mismatch and at the skewed corners come with the semi-static hysteresis bench.
    * - DR11
      - Two PWL rails overlapping between their vertices read 0.586 V instead of 0.615 V at a 100 ps step.
      - minor
@@ -149,7 +149,7 @@ This case came from the plan's review (P12) and was settled when the semi-static
      - The planned keeper of W/L = 0.15/1.0 um fell short of the rule that every path overturning it delivers three times its current with X at VDD/2 and Z at its level before the flip. A sweep on schematics with the static cells' stack widths gave least ratios of 2.7 (TH23) and 2.0 (TH34w2) at ss, always on the reset stack.
      - serious
      - The keeper is 0.15/2.0 um in both gates, the reset stack sits on the template's full 1.04 um PMOS finger and the set network keeps 0.50 um NMOS devices. The sizing run gives a least ratio of 4.24 for afra_th23ss_1 and 3.18 for afra_th34w2ss_1, both on the reset stack at mos_fs, 1.20 V and -40 C. No set path gives less than 15.9.
-     - benches/keeper.tcl on both schematics and the extracted afra_th23ss_1 at six corners (``make keeper``, run by ``make test``), tests/keeper.test (ratios of 2.999 and 3.001, the least of unequal ratios in both orders, missing, garbled, repeated and wrongly signed output, a netlist without X, a widened keeper), and the keeper_widened fault, whose keeper of 0.74/0.13 um (NMOS) and 1.04/0.13 um (PMOS) gives ratios of 0.24 to 0.51 at tt and ss and which signoff logic catches.
+     - benches/keeper.tcl on both schematics and both extracted gates at six corners (``make keeper``, run by ``make test``), tests/keeper.test (ratios of 2.999 and 3.001, the least of unequal ratios in both orders, missing, garbled, repeated and wrongly signed output, a netlist without X, a widened keeper), and the keeper_widened fault, whose keeper of 0.74/0.13 um (NMOS) and 1.04/0.13 um (PMOS) in both semi-static gates gives ratios of 0.18 to 0.51 at tt and ss and which signoff logic catches in each gate.
 
 Characterisation
 ----------------

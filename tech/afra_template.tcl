@@ -318,6 +318,48 @@ proc afra::static_output {} {
     pin Z 0.25 1.52 0.625 1.88
 }
 
+# Output inverter and keeper of a semi-static gate at the left edge.  The
+# keeper's 2 um gate spans both rows at x = 1.06 to 3.06, its 0.15 um
+# channels run along the top of the NMOS row and the bottom of the PMOS
+# row, and both drains meet node X on a column at x = 3.28, where the
+# set and reset networks begin.  X runs back to the inverter gate and Z
+# forward to the keeper gate across the channel.
+proc afra::semistatic_output {} {
+    # inverter and keeper strip in each row
+    diff n 0.18 0.34 0.99 1.08
+    diff n 0.99 0.93 3.13 1.08
+    diff p 0.18 2.05 0.99 3.09
+    diff p 0.99 2.05 3.13 2.20
+
+    # output inverter gate and the 2 um keeper gate
+    gate 0.585 0.16 3.27
+    poly 1.06 0.75 3.06 2.38
+
+    # join the Z drains
+    dcont n 0.33 0.41 1.01
+    dcont p 0.33 2.12 2.98
+    m1 0.25 0.36 0.41 3.03
+
+    # tie the shared inverter and keeper sources to the rails
+    dcont n 0.84 0.41 0.81
+    to_rail VSS 0.84 0.41
+    dcont p 0.84 2.50 2.98
+    to_rail VDD 0.84 2.98
+
+    # run node X up the keeper drains and back to the inverter gate
+    dcont n 3.28 0.65 1.01
+    dcont p 3.28 2.15 2.52
+    m1 3.20 0.60 3.36 2.57
+    node_label X metal1 3.28 1.30
+    pcont 0.67 1.30 y
+    m1 0.59 1.22 3.36 1.38
+
+    # feed Z back to the keeper gate
+    pcont 1.35 1.80
+    m1 0.25 1.72 1.48 1.88
+    pin Z 0.25 1.72 0.625 2.205
+}
+
 # Does a pin rectangle hold a Via1 pad on a Metal2 column and a free track?
 proc afra::access_points {x1 y1 x2 y2 sites} {
     variable site; variable pitch; variable pad_x; variable pad_y; variable pin_tracks

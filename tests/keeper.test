@@ -231,6 +231,16 @@ test keeper-schematic-ss "the TH23 schematic at ss 1.08 V 125 C gives a reset ra
     list $code [dict get $least path] [expr {abs([dict get $least ratio] / 7.40 - 1) < 0.01}]
 } -result {0 reset 1}
 
+test keeper-other-kit "a caller's PDK naming another kit does not reach ngspice" -setup {
+    set saved [expr {[info exists ::env(PDK)] ? $::env(PDK) : ""}]
+    set ::env(PDK) nokit
+} -body {
+    set code [afra_keeper::run [makeDirectory other_kit] schematic afra_th23ss_1 tt_1p20V_25C]
+    list $code [llength [dict get $afra_keeper::rows afra_th23ss_1 tt_1p20V_25C]]
+} -cleanup {
+    if {$saved eq ""} {unset ::env(PDK)} else {set ::env(PDK) $saved}
+} -result {0 4}
+
 test keeper-strong-keeper "a TH23 keeper widened to 0.5/0.13 um fails at tt 25 C" -body {
     set path [file join [makeDirectory strong] afra_th23ss_1.spice]
     spit $path [string map {w=0.15u\ l=2.0u w=0.50u\ l=0.13u} [slurp [file join $root cells afra_th23ss_1 afra_th23ss_1.spice]]]

@@ -618,4 +618,132 @@ library (afra_small) {
       }
     }
   }
+  cell (afra_th34w2ss_1) {
+    area : 22.5792;
+    pin (A) {
+      direction : input;
+      capacitance : 0.0021;
+      rise_capacitance : 0.0022;
+      fall_capacitance : 0.002;
+      max_transition : 2.5074;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.0021;
+      rise_capacitance : 0.0022;
+      fall_capacitance : 0.002;
+      max_transition : 2.5074;
+    }
+    pin (C) {
+      direction : input;
+      capacitance : 0.0021;
+      rise_capacitance : 0.0022;
+      fall_capacitance : 0.002;
+      max_transition : 2.5074;
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.0021;
+      rise_capacitance : 0.0022;
+      fall_capacitance : 0.002;
+      max_transition : 2.5074;
+    }
+    pin (Z) {
+      direction : output;
+      function : "IQ";
+      internal_node : "IQ";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (afra_delay_3x3) {
+          index_1 ("0.0966, 0.3294, 1.263");
+          index_2 ("0.001, 0.0108, 0.0234");
+          values ( \
+            "0.0711, 0.0768, 0.0825", \
+            "0.0924, 0.0981, 0.1038", \
+            "0.1137, 0.1194, 0.1251" \
+          );
+        }
+        cell_fall (afra_delay_3x3) {
+          index_1 ("0.0966, 0.3294, 1.263");
+          index_2 ("0.001, 0.0108, 0.0234");
+          values ( \
+            "0.0624, 0.0681, 0.0738", \
+            "0.0837, 0.0894, 0.0951", \
+            "0.105, 0.1107, 0.1164" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (afra_delay_3x3) {
+          index_1 ("0.0966, 0.3294, 1.263");
+          index_2 ("0.001, 0.0108, 0.0234");
+          values ( \
+            "0.0722, 0.0779, 0.0836", \
+            "0.0935, 0.0992, 0.1049", \
+            "0.1148, 0.1205, 0.1262" \
+          );
+        }
+        cell_fall (afra_delay_3x3) {
+          index_1 ("0.0966, 0.3294, 1.263");
+          index_2 ("0.001, 0.0108, 0.0234");
+          values ( \
+            "0.0635, 0.0692, 0.0749", \
+            "0.0848, 0.0905, 0.0962", \
+            "0.1061, 0.1118, 0.1175" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "C";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (afra_delay_3x3) {
+          index_1 ("0.0966, 0.3294, 1.263");
+          index_2 ("0.001, 0.0108, 0.0234");
+          values ( \
+            "0.0733, 0.079, 0.0847", \
+            "0.0946, 0.1003, 0.106", \
+            "0.1159, 0.1216, 0.1273" \
+          );
+        }
+        cell_fall (afra_delay_3x3) {
+          index_1 ("0.0966, 0.3294, 1.263");
+          index_2 ("0.001, 0.0108, 0.0234");
+          values ( \
+            "0.0646, 0.0703, 0.076", \
+            "0.0859, 0.0916, 0.0973", \
+            "0.1072, 0.1129, 0.1186" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (afra_delay_3x3) {
+          index_1 ("0.0966, 0.3294, 1.263");
+          index_2 ("0.001, 0.0108, 0.0234");
+          values ( \
+            "0.0744, 0.0801, 0.0858", \
+            "0.0957, 0.1014, 0.1071", \
+            "0.117, 0.1227, 0.1284" \
+          );
+        }
+        cell_fall (afra_delay_3x3) {
+          index_1 ("0.0966, 0.3294, 1.263");
+          index_2 ("0.001, 0.0108, 0.0234");
+          values ( \
+            "0.0657, 0.0714, 0.0771", \
+            "0.087, 0.0927, 0.0984", \
+            "0.1083, 0.114, 0.1197" \
+          );
+        }
+      }
+    }
+  }
 }

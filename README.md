@@ -14,6 +14,7 @@ Every cell is drawn by a Magic Tcl script on a tapless 8-track template (3.36 um
 | afra_th23s_1 | static TH23, Z = AB + AC + BC with hysteresis | A B C Z |
 | afra_th34w2s_1 | static TH34w2, Z = AB + AC + AD + BCD, A weighted 2 | A B C D Z |
 | afra_th23ss_1 | semi-static TH23, Z = AB + AC + BC with hysteresis held by a keeper | A B C Z |
+| afra_th34w2ss_1 | semi-static TH34w2, Z = AB + AC + AD + BCD, A weighted 2, with hysteresis held by a keeper | A B C D Z |
 
 Every cell also has the supply ports VDD and VSS. doc/cells.md gives each cell's size, and doc/design_review.rst lists the findings of the plan's review with the test or run that covers each.
 
@@ -105,3 +106,5 @@ The script draws with the procedures of tech/afra_template.tcl, which stop with 
 Internal wiring is Metal1 and GatPoly, so that the Metal2 columns stay free for the router. The one exception is afra_th34w2s_1, whose node X crosses the channel on a vertical Metal2 strap at x = 5.175 um, because no gate order closed on Metal1 alone. The strap lies between the Metal2 columns at x = 4.80 and 5.28 um and closes both of them from y = 0.6 to 3.0 um. Its LEF gives the strap as an obstruction, and tests/template.test checks that every signal pin stays reachable past it (doc/design_review.rst, L1).
 
 afra_th23ss_1 shares one NMOS and one PMOS diffusion between its output inverter, its keeper and its set and reset networks. The keeper's 2.0 um gate spans both rows at x = 1.06 to 3.06 um, and its 0.15 um channels widen to contacts 0.07 um beyond the gate edge. Node X runs back from the second set drain over the reset stack, so that the channel between the rows stays open for the input wires.
+
+afra_th34w2ss_1 is drawn the same way in 14 sites, also on Metal1 and GatPoly alone, and both semi-static gates take their output inverter, keeper and the wiring of X and Z at the left edge from the template's afra::semistatic_output. From the keeper's drain at x = 3.28 um the NMOS row runs A, B, C and D over the parallel devices of node n1, then D, C and B down the series chain to a second drain of X at x = 6.45 um. The first four gate columns cross the PMOS row as the reset stack. The two halves of node n1 are joined below the NMOS row. The VSS source between them therefore has no way down, so a bar above the row takes it to the next VSS source, which meets the rail. X runs back from its second drain over the reset stack. The first gate order tried closed, so the cell has no Metal2.

@@ -100,6 +100,7 @@ library_block contains every instance of adder4_static with the same ports and n
 | Spare | Inputs | Output net |
 |---|---|---|
 | afra_th23ss_1 | A on X0[0], B on Y0[0], C on CI0 | spare_afra_th23ss_1_z |
+| afra_th34w2ss_1 | A on X0[0], B on Y0[0], C on CI0, D on X1[0] | spare_afra_th34w2ss_1_z |
 
 `tclsh blocks/library_block.tcl build/blocks` writes library_block.v and library_block.spice. You add a spare to the `spares` list at the top of the script once the cell has its layout script, its schematic and its logic model in char/model.tcl. The script refuses a spare that is not a cell of the library, that lacks one of these, that is a physical cell, or that is listed twice. The `routed` check builds its LVS netlist from the routed database and the cells' schematics, so it does not read library_block.spice, and neither netlist is committed.
 
@@ -109,14 +110,14 @@ The flow steps are those of adder4_static on a core of 72 sites by 10 rows, and 
 |---|---|
 | Die | 44.16 x 47.04 um |
 | Core | 34.56 x 33.60 um, 10 rows of 72 sites |
-| Logic cells | 31, 643.5 um² |
+| Logic cells | 32, 666.1 um² |
 | afra_tap (taps and row ends) | 32, 103.2 um² |
-| Fill cells | 135, 414.5 um² |
-| Utilisation of the core | 55.4% by the logic cells, 64% with the taps |
-| Detailed routing | no violation, 1559 um of wire |
-| Sign-off `routed` | every row cell as drawn, LVS of 548 devices and KLayout DRC clean |
+| Fill cells | 128, 391.9 um² |
+| Utilisation of the core | 57.4% by the logic cells, 66.2% with the taps |
+| Detailed routing | no violation, 1608 um of wire |
+| Sign-off `routed` | every row cell as drawn, LVS of 563 devices and KLayout DRC clean |
 
-These figures come from `make blocks` (build/flow/library_block/route.log) and `signoff run signoff/afra.toml --only routed` with afra_th23ss_1 as the only spare.
+These figures come from `make blocks` (build/flow/library_block/route.log) and `signoff run signoff/afra.toml --only routed` with the spares afra_th23ss_1 and afra_th34w2ss_1.
 
 The kit's DRC decks hold the latch-up rules LU.a and LU.b, so the `routed` check also judges the distance from every device to a well or substrate tie, and the flow has no tie distance step of its own.
 

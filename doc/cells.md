@@ -15,3 +15,4 @@ Widths and areas come from the LEF views that `make` writes with Magic's `lef wr
 | afra_th23s_1 | 14 | 6.72 | 22.58 | 20 | sg13g2_nor4_2 | 21.77 | 8 |
 | afra_th34w2s_1 | 19 | 9.12 | 30.64 | 26 | sg13g2_dlhq_1 | 30.84 | 18 |
 | afra_th23ss_1 | 13 | 6.24 | 20.97 | 12 | sg13g2_nor4_2 | 21.77 | 8 |
+| afra_th34w2ss_1 | 14 | 6.72 | 22.58 | 15 | sg13g2_nor4_2 | 21.77 | 8 |
