@@ -4,6 +4,7 @@
 set wavefront_dir [file dirname [file normalize [info script]]]
 source [file join $wavefront_dir reset.tcl]
 source [file join $wavefront_dir supply.tcl]
+source [file join $wavefront_dir .. proof network.tcl]
 
 namespace eval afra_wavefront {
     # The locked corners carry no period, so the bench holds it here.
@@ -23,6 +24,20 @@ namespace eval afra_wavefront {
     variable driver afra_inv_1
     variable data wavefront.dat
     variable report_name wavefront.steps
+
+    # The resting current with RST held, at the deck's own t = 0 (KI
+    # low) and with KI high, over the Liberty leakage of the states that
+    # the cells rest in there. The band admits the Liberty's own spread
+    # and leaves out a factor of 2 either way (doc/adder4.md).
+    variable rest_points {ki_low 0 ki_high 1}
+    variable rest_band {0.8 1.25}
+    variable rest_dir rest
+
+    # The mean supply current over the last 0.5 ns before each source
+    # edge from DATA 2 to the RST release, against a bound that the
+    # leakage tail inside a wavefront clears many times over
+    variable window 0.5e-9
+    variable window_bound 2e-6
 }
 
 proc afra_wavefront::top {style} {
@@ -271,24 +286,18 @@ proc afra_wavefront::vectors {ports} {
     return $result
 }
 
-# The deck the run includes after the models, vdd, the cells and
-# .param period
-proc afra_wavefront::deck {style root} {
-    variable load; variable step; variable data; variable driver
+# Sources, drivers, the adder on its own supply and the output loads.
+# source is a command prefix that gives the lines of an input's voltage
+# source from the port and its node.
+proc afra_wavefront::circuit {style root source} {
+    variable load; variable driver
     set top [top $style]
-    set steps [schedule]
     set ports [ports $style $root]
     set driver_ports [afra_netlist::cell_ports $root $driver]
     if {$driver_ports ne {A Z VDD VSS}} {
         error "$driver has ports $driver_ports, not A Z VDD VSS"
     }
     set lines {}
-    lappend lines "* wavefront_$style: $top through [llength [operands]] DATA and NULL wavefronts and a reset from DATA"
-    lappend lines "* Written by benches/wavefront.tcl (make benches); change the generator, not this file."
-    lappend lines "* The run defines period and vdd and includes the models and cells before this deck."
-    lappend lines "* Operands X + Y + CI: [join [lmap set [operands] {join $set { + }}] {, }]"
-    lappend lines "* Wavefronts 2 to 9 give every bit's full adder each of its 8 input combinations once."
-    lappend lines ""
     lappend lines "vss vss 0 0"
     lappend lines "vadder vdd_adder 0 {vdd}"
     lappend lines "vdrive vdd_drive 0 {vdd}"
@@ -311,7 +320,7 @@ proc afra_wavefront::deck {style root} {
                 if {$port ni {KI RST} && ![dict exists [input_levels {0 0 0}] $port]} {
                     error "port $port of $top is neither an operand, KI, RST, an output nor a supply"
                 }
-                lappend lines {*}[afra_hysteresis::wrap "v$node source_$node 0" [points $port $steps]]
+                lappend lines {*}[{*}$source $port $node]
                 lappend lines "xdrive_${node}_a source_$node drive_$node vdd_drive vss $driver"
                 lappend lines "xdrive_${node}_b drive_$node $node vdd_drive vss $driver"
             }
@@ -324,6 +333,28 @@ proc afra_wavefront::deck {style root} {
     foreach port [afra_reset::outputs $ports] {
         lappend lines "cload_[afra_reset::node $port] [afra_reset::node $port] 0 [afra_deck::format_number $load]"
     }
+    return $lines
+}
+
+proc afra_wavefront::wave_source {steps port node} {
+    return [afra_hysteresis::wrap "v$node source_$node 0" [points $port $steps]]
+}
+
+# The deck the run includes after the models, vdd, the cells and
+# .param period
+proc afra_wavefront::deck {style root} {
+    variable step; variable data
+    set top [top $style]
+    set steps [schedule]
+    set ports [ports $style $root]
+    set lines {}
+    lappend lines "* wavefront_$style: $top through [llength [operands]] DATA and NULL wavefronts and a reset from DATA"
+    lappend lines "* Written by benches/wavefront.tcl (make benches); change the generator, not this file."
+    lappend lines "* The run defines period and vdd and includes the models and cells before this deck."
+    lappend lines "* Operands X + Y + CI: [join [lmap set [operands] {join $set { + }}] {, }]"
+    lappend lines "* Wavefronts 2 to 9 give every bit's full adder each of its 8 input combinations once."
+    lappend lines ""
+    lappend lines {*}[circuit $style $root [list afra_wavefront::wave_source $steps]]
 
     set stop [later [dict get [lindex $steps end] until] 0.1e-9]
     set format_step [afra_deck::format_number $step]
@@ -527,24 +558,8 @@ proc afra_wavefront::period {corner} {
     return [dict get $periods $corner]
 }
 
-# Run ngspice in a folder on a deck that includes the committed one
-proc afra_wavefront::simulate {dir deck header netlist period title} {
-    foreach file [list $deck $header $netlist] {
-        if {![file exists $file]} {
-            error "no file $file"
-        }
-    }
-    file mkdir $dir
-    file delete [file join $dir $afra_wavefront::data]
-    afra_deck::spiceinit $dir
-    set chan [open [file join $dir run.sp] w]
-    puts $chan "* $title"
-    puts $chan ".include [file normalize $header]"
-    puts $chan ".include [file normalize $netlist]"
-    puts $chan ".param period=[afra_deck::format_number $period]"
-    puts $chan ".include [file normalize $deck]"
-    puts $chan ".end"
-    close $chan
+# Run ngspice on run.sp in a folder, and stop on any error it reports
+proc afra_wavefront::ngspice {dir} {
     set log [file join $dir ngspice.log]
     if {[catch {exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 sh -c "cd '$dir' && ngspice -b run.sp > ngspice.log 2>&1"}]} {
         error "ngspice failed; see $log"
@@ -555,7 +570,320 @@ proc afra_wavefront::simulate {dir deck header netlist period title} {
     if {[regexp -line {^.*(Error|error:|aborted|Timestep too small).*$} $text line]} {
         error "ngspice reported '[string trim $line]'; see $log"
     }
+}
+
+proc afra_wavefront::run_deck {dir title lines} {
+    file mkdir $dir
+    afra_deck::spiceinit $dir
+    set chan [open [file join $dir run.sp] w]
+    puts $chan "* $title"
+    puts $chan [join $lines \n]
+    puts $chan ".end"
+    close $chan
+    ngspice $dir
+}
+
+# Run ngspice in a folder on a deck that includes the committed one
+proc afra_wavefront::simulate {dir deck header netlist period title} {
+    foreach file [list $deck $header $netlist] {
+        if {![file exists $file]} {
+            error "no file $file"
+        }
+    }
+    file delete [file join $dir $afra_wavefront::data]
+    run_deck $dir $title [list ".include [file normalize $header]" ".include [file normalize $netlist]" \
+        ".param period=[afra_deck::format_number $period]" ".include [file normalize $deck]"]
     return [file join $dir $afra_wavefront::data]
+}
+
+# Resting current
+
+# DC source of an input at the resting points: RST held high and every
+# operand rail low; KI is set by each point in turn
+proc afra_wavefront::rest_source {port node} {
+    return [list "v$node source_$node 0 [expr {$port eq "RST" ? "{vdd}" : 0}]"]
+}
+
+# Deck of the resting points, one operating point for each, written
+# after the models, vdd and the cells
+proc afra_wavefront::rest_deck {style root vdd} {
+    variable rest_points
+    set lines [circuit $style $root afra_wavefront::rest_source]
+    lappend lines "" ".control" "set wr_singlescale" "set wr_vecnames"
+    foreach {name level} $rest_points {
+        lappend lines "alter vki dc = [afra_deck::format_number [expr {$level * $vdd}]]" "op" \
+            "wrdata rest_$name.dat i(vadder)"
+    }
+    lappend lines ".endc"
+    return $lines
+}
+
+# Current drawn from the adder's supply in one operating point's output
+proc afra_wavefront::rest_current {path} {
+    if {![file exists $path]} {
+        error "no operating point output $path"
+    }
+    set chan [open $path r]
+    set lines [split [string trim [read $chan]] \n]
+    close $chan
+    if {[llength $lines] != 2} {
+        error "$path holds [llength $lines] lines, not a header and one operating point"
+    }
+    lassign $lines header values
+    set column [lsearch -exact $header i(vadder)]
+    if {$column < 0} {
+        error "$path has no column i(vadder)"
+    }
+    if {[llength $values] != [llength $header]} {
+        error "$path: [llength $values] values under [llength $header] names"
+    }
+    set value [lindex $values $column]
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        error "$path: the current '$value' is not a number"
+    }
+
+    # ngspice gives the current into the source's positive node
+    return [expr {-$value}]
+}
+
+# Run the resting points in a folder: the current drawn at each, by name
+proc afra_wavefront::rest_run {dir style root header netlist vdd} {
+    variable rest_points
+    foreach file [list $header $netlist] {
+        if {![file exists $file]} {
+            error "no file $file"
+        }
+    }
+    foreach {name level} $rest_points {
+        file delete [file join $dir rest_$name.dat]
+    }
+    set lines [list ".include [file normalize $header]" ".include [file normalize $netlist]"]
+    lappend lines {*}[rest_deck $style $root $vdd]
+    run_deck $dir "wavefront_$style: resting supply current of [top $style] with RST held" $lines
+    set currents [dict create]
+    foreach {name level} $rest_points {
+        dict set currents $name [rest_current [file join $dir rest_$name.dat]]
+    }
+    return $currents
+}
+
+# State of every cell at a resting point, from the gate network of the
+# style's schematic netlist with every operand rail low, RST high and
+# KI at the given level: a list of instance, cell and a dict of its
+# pins' levels and Z's
+proc afra_wavefront::rest_states {style root ki} {
+    set top [top $style]
+    set netlist [afra_netlist::read_spice [file join $root blocks $top.spice] $top $root]
+    set ports [dict get $netlist ports]
+    afra_network::load [dict get $netlist gates]
+    foreach port $ports {
+        if {$port in {VDD VSS} || $port in [afra_reset::outputs $ports]} continue
+        afra_network::set_level $port [expr {$port eq "RST" ? 1 : ($port eq "KI" ? $ki : 0)}]
+    }
+    afra_network::levels
+    set states {}
+    dict for {name gate} [dict get $netlist gates] {
+        set cell [dict get $gate cell]
+        set state [dict create]
+        foreach pin [afra_model::get $cell inputs] net [dict get $gate inputs] {
+            dict set state $pin [afra_network::level $net]
+        }
+        set reset [afra_model::get $cell reset]
+        if {$reset ne ""} {
+            dict set state $reset [afra_network::level [dict get $gate reset]]
+        }
+        dict set state [afra_model::get $cell output] [afra_network::level [dict get $gate output]]
+        lappend states $name $cell $state
+    }
+    return $states
+}
+
+# A Liberty condition such as !A&B&Z as a dict of pin and level
+proc afra_wavefront::condition {when} {
+    set state [dict create]
+    foreach term [split $when &] {
+        if {![regexp {^\s*(!?)([A-Za-z_][A-Za-z0-9_]*)\s*$} $term -> not pin] || [dict exists $state $pin]} {
+            error "'$when' is not a conjunction of pins"
+        }
+        dict set state $pin [expr {$not eq "" ? 1 : 0}]
+    }
+    return $state
+}
+
+proc afra_wavefront::same_state {one other} {
+    if {[lsort [dict keys $one]] ne [lsort [dict keys $other]]} {
+        return 0
+    }
+    dict for {pin level} $one {
+        if {[dict get $other $pin] != $level} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Liberty leakage of a list of instance, cell and state, as a current at
+# the Liberty's voltage in A
+proc afra_wavefront::liberty_rest {library states} {
+    set path [dict get $library path]
+    set total 0.0
+    foreach {name cell state} $states {
+        set found {}
+        foreach entry [afra_lib::leakage_states $library $cell] {
+            lassign $entry power when
+            if {[same_state [condition $when] $state]} {
+                lappend found $power
+            }
+        }
+        if {[llength $found] != 1} {
+            error "$path gives $cell [llength $found] leakage states for [afra_model::when $state], which $name rests in"
+        }
+        set total [expr {$total + [lindex $found 0] / [dict get $library voltage]}]
+    }
+    return $total
+}
+
+# Where a resting current's ratio to the Liberty sum leaves the band, a
+# sentence that says so, else ""
+proc afra_wavefront::rest_judge {ratio} {
+    variable rest_band
+    lassign $rest_band low high
+    if {!($ratio >= $low && $ratio <= $high)} {
+        return "the ratio [format %.4f $ratio] lies outside [format %g $low] to [format %g $high]"
+    }
+    return ""
+}
+
+# Resting figures of each point, as name = value lines, and the report's
+# lines on them
+proc afra_wavefront::rest_figures {style root corner vdd currents} {
+    variable rest_points
+    set library [dict get [afra_hysteresis::libraries $root] $corner]
+    set voltage [dict get $library voltage]
+    if {abs($voltage - $vdd) > 1e-6} {
+        error "the run is at $vdd V but the Liberty of corner $corner at $voltage V, so its leakage sets no resting current"
+    }
+    set lines {}
+    set report {}
+    foreach {name level} $rest_points {
+        if {![dict exists $currents $name]} {
+            error "no resting current at $name"
+        }
+        set current [dict get $currents $name]
+        set sum [liberty_rest $library [rest_states $style $root $level]]
+        set ratio [expr {$current / $sum}]
+        lappend lines "rest_na_$name = [format %.3f [expr {$current * 1e9}]]" \
+            "rest_liberty_na_$name = [format %.3f [expr {$sum * 1e9}]]" "rest_ratio = [format %.4f $ratio]"
+        set verdict [rest_judge $ratio]
+        lappend report [format "rest  %-7s  %9.3f nA against %9.3f nA from the Liberty%s" $name \
+            [expr {$current * 1e9}] [expr {$sum * 1e9}] [expr {$verdict eq "" ? "" : ", $verdict"}]]
+    }
+    return [list $lines $report]
+}
+
+# Windows before the source edges
+
+# Source edges from DATA 2 to the RST release, each a dict of its name,
+# time, the step before it and the last rail crossing in that step, ""
+# where that step has no latency
+proc afra_wavefront::edges {evaluation period} {
+    variable ramp
+    set edges {}
+    set crossing ""
+    set before ""
+    foreach step [schedule] result [dict get $evaluation steps] {
+        set kind [dict get $step kind]
+        set number [dict get $step number]
+        set at [seconds [dict get $step at] $period]
+        set name [expr {$kind eq "reset" ? "reset" : "[string toupper $kind] $number"}]
+        if {$before ne "" && ($kind eq "reset" || $number >= 2)} {
+            lappend edges [dict create name $name time $at before $before crossing $crossing]
+        }
+        set latency [dict get $result latency]
+        set crossing [expr {$latency eq "" ? "" : $at + $ramp / 2 + $latency}]
+        set before [list $kind $name]
+        if {$kind eq "reset"} {
+            lappend edges [dict create name release time [seconds [dict get $step release] $period] \
+                before $before crossing $crossing]
+        }
+    }
+    return $edges
+}
+
+# Mean current drawn over the window before each edge: a list of dicts
+# of the edge's name and the mean, or of a note where the step before
+# missed its check, which the errors count already
+proc afra_wavefront::windows {times currents evaluation period} {
+    variable window
+    set edges [edges $evaluation $period]
+    set from [expr {[dict get [lindex $edges 0] time] - $window}]
+    set to [dict get [lindex $edges end] time]
+    set drawn [afra_supply::drawn $times $currents $from $to]
+    set results {}
+    foreach edge $edges {
+        set end [dict get $edge time]
+        set begin [expr {$end - $window}]
+        lassign [dict get $edge before] kind before
+        set crossing [dict get $edge crossing]
+        if {$crossing eq ""} {
+            if {$kind eq "reset"} {
+                error "the gates are not at NULL by the RST release, so the window before it holds no resting current"
+            }
+            lappend results [dict create name [dict get $edge name] note "left out, $before missed its check"]
+            continue
+        }
+        if {$crossing > $begin} {
+            error "the window before [dict get $edge name] begins [format %.1f [expr {($crossing - $begin) * 1e12}]] ps\
+                before the last rail of $before crosses, so it would hold that rail's switching"
+        }
+        lappend results [dict create name [dict get $edge name] mean [afra_hysteresis::mean $times $drawn $begin $end]]
+    }
+    return $results
+}
+
+# The window whose mean lies farthest from zero, as a dict of its name
+# and mean
+proc afra_wavefront::largest_window {windows} {
+    set largest ""
+    foreach result $windows {
+        if {![dict exists $result mean]} continue
+        if {$largest eq "" || abs([dict get $result mean]) > abs([dict get $largest mean])} {
+            set largest $result
+        }
+    }
+    if {$largest eq ""} {
+        error "no window before a source edge could be placed"
+    }
+    return $largest
+}
+
+proc afra_wavefront::window_judge {mean} {
+    variable window_bound
+    if {!(abs($mean) < $window_bound)} {
+        return "over the bound of [format %.1f [expr {$window_bound * 1e9}]] nA"
+    }
+    return ""
+}
+
+# Window figure of a run's waves, as name = value lines, and the
+# report's lines on every window
+proc afra_wavefront::window_figures {path evaluation period} {
+    variable window
+    set waves [afra_hysteresis::read_waves $path {i(vadder)}]
+    set windows [windows [dict get $waves time] [dict get $waves i(vadder)] $evaluation $period]
+    set largest [largest_window $windows]
+    set report {}
+    foreach result $windows {
+        if {[dict exists $result note]} {
+            lappend report [format "window before %-8s %s" [dict get $result name] [dict get $result note]]
+            continue
+        }
+        set verdict [window_judge [dict get $result mean]]
+        lappend report [format "window before %-8s %9.1f nA%s" [dict get $result name] \
+            [expr {[dict get $result mean] * 1e9}] [expr {$verdict eq "" ? "" : ", $verdict"}]]
+    }
+    set lines [list "pre_edge_na = [format %.1f [expr {[dict get $largest mean] * 1e9}]]"]
+    return [list $lines $report [dict get $largest name]]
 }
 
 # Probed nets that a netlist's subcircuit lacks. An extraction whose
@@ -618,20 +946,38 @@ proc afra_wavefront::run {style root} {
         error "the extracted [top $style] has no net [join $missing {, }], so its gate outputs cannot be probed"
     }
     puts "wavefront: [top $style] at $corner, [format %.1f [expr {$period * 1e9}]] ns period, in $dir"
+
+    # resting points first, which take seconds
+    set currents [rest_run [file join $dir $afra_wavefront::rest_dir] $style $root $::env(SIGNOFF_HEADER) \
+        $::env(SIGNOFF_NETLIST) $vdd]
+    lassign [rest_figures $style $root $corner $vdd $currents] rest_lines rest_report
+    puts [join $rest_report \n]
+
     set begin [clock milliseconds]
     set waves [simulate $dir $deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $period \
         "wavefront_$style at $corner"]
     puts "wavefront: ngspice ran for [format %.0f [expr {([clock milliseconds] - $begin) / 1000.0}]] s"
     set evaluation [evaluate $waves [ports $style $root] $period $vdd]
     lassign [supply $waves $period] supply elapsed
-    set report [report_lines $evaluation]
+    set report [concat [report_lines $evaluation] $rest_report]
     set chan [open [file join $dir $report_name] w]
     puts $chan [join $report \n]
     close $chan
     puts [join [figures $evaluation $period] \n]
     puts [join $supply \n]
     puts "wavefront: the supply current's spectrum took $elapsed ms"
+    puts [join $rest_lines \n]
     puts [join $report \n]
+
+    # the windows come last, because a window that would hold switching
+    # stops the run
+    lassign [window_figures $waves $evaluation $period] window_lines window_report largest
+    set chan [open [file join $dir $report_name] a]
+    puts $chan [join $window_report \n]
+    close $chan
+    puts [join $window_report \n]
+    puts "wavefront: the largest mean current before an edge is in the window before $largest"
+    puts [join $window_lines \n]
 }
 
 proc afra_wavefront::main {arguments} {

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below come from the design reviews of the plan and from the work on each part. The first review came before any cell was drawn, the second from a reading of the plan and the specification after the repository was started, the fourth after the routed static adder had landed, and the fifth after its supply figures had landed. Each finding keeps the case that failed, its severity, the fix that the design now carries, and the test or run that covers it. Where the covering part is not built yet, the row says which part it comes with, and the part's row stays in signoff/pending until it passes.
+The findings below come from the design reviews of the plan and from the work on each part. The first review came before any cell was drawn, the second from a reading of the plan and the specification after the repository was started, the fourth after the routed static adder had landed, the fifth after its supply figures had landed, and the sixth after the semi-static cells and the workload repair had landed. Each finding keeps the case that failed, its severity, the fix that the design now carries, and the test or run that covers it. Where the covering part is not built yet, the row says which part it comes with, and the part's row stays in signoff/pending until it passes.
 
 First review
 ------------
@@ -54,7 +54,7 @@ First review
      - A fault patch to a cell's Tcl left the copied .mag unchanged, so lvs still passed.
      - serious
      - Every [[fault]] entry rebuilds its cell with ``tclsh tech/build_cell.tcl NAME`` from relative paths.
-     - signoff faults, hold_contact_removed (fails lvs).
+     - signoff faults, hold_contact_removed (fails lvs:afra_th23s_1).
    * - DR9
      - Pins at site centres put their Metal2 pad 0.04 um from wires on both neighbouring tracks.
      - serious
@@ -64,7 +64,7 @@ First review
      - A 3x keeper rule at L = 0.13 um needed a 5 um reset stack in semi-static TH34w2.
      - minor
      - Long keepers or two devices in series, the rule stated at VDD/2, and the skewed corners in the semi-static hysteresis runs. The keeper is 0.15/2.0 um with the reset stack on a full 1.04 um finger (K1).
-     - benches/keeper.tcl, which ``make keeper`` and ``make test`` run on the schematics and the extracted netlists of both semi-static gates at tt and ss, hot and cold, and at mos_sf and mos_fs at -40 C, tests/keeper.test, and the keeper_widened fault, which signoff logic catches. The hysteresis runs with mismatch and at the skewed corners come with the semi-static hysteresis bench.
+     - benches/keeper.tcl, which ``make keeper`` and ``make test`` run on the schematics and the extracted netlists of both semi-static gates at tt and ss, hot and cold, and at mos_sf and mos_fs at -40 C, tests/keeper.test, and the faults keeper_widened_th23ss and keeper_widened_th34w2ss, one patch that widens both keepers, which fail logic:afra_th23ss_1 and logic:afra_th34w2ss_1. The hysteresis runs with mismatch and at the skewed corners come with the semi-static hysteresis bench.
    * - DR11
      - Two PWL rails overlapping between their vertices read 0.586 V instead of 0.615 V at a 100 ps step.
      - minor
@@ -149,7 +149,7 @@ This case came from the plan's review (P12) and was settled when the semi-static
      - The planned keeper of W/L = 0.15/1.0 um fell short of the rule that every path overturning it delivers three times its current with X at VDD/2 and Z at its level before the flip. A sweep on schematics with the static cells' stack widths gave least ratios of 2.7 (TH23) and 2.0 (TH34w2) at ss, always on the reset stack.
      - serious
      - The keeper is 0.15/2.0 um in both gates, the reset stack sits on the template's full 1.04 um PMOS finger and the set network keeps 0.50 um NMOS devices. The sizing run gives a least ratio of 4.24 for afra_th23ss_1 and 3.18 for afra_th34w2ss_1, both on the reset stack at mos_fs, 1.20 V and -40 C. No set path gives less than 15.9.
-     - benches/keeper.tcl on both schematics and both extracted gates at six corners (``make keeper``, run by ``make test``), tests/keeper.test (ratios of 2.999 and 3.001, the least of unequal ratios in both orders, missing, garbled, repeated and wrongly signed output, a netlist without X, a widened keeper), and the keeper_widened fault, whose keeper of 0.74/0.13 um (NMOS) and 1.04/0.13 um (PMOS) in both semi-static gates gives ratios of 0.18 to 0.51 at tt and ss and which signoff logic catches in each gate.
+     - benches/keeper.tcl on both schematics and both extracted gates at six corners (``make keeper``, run by ``make test``), tests/keeper.test (ratios of 2.999 and 3.001, the least of unequal ratios in both orders, missing, garbled, repeated and wrongly signed output, a netlist without X, a widened keeper), and the keeper_widened patch, whose keeper of 0.74/0.13 um (NMOS) and 1.04/0.13 um (PMOS) in both semi-static gates gives ratios of 0.18 to 0.51 at tt and ss. Its two fault entries, keeper_widened_th23ss and keeper_widened_th34w2ss, must fail logic:afra_th23ss_1 and logic:afra_th34w2ss_1, so that signoff logic shows the catch in each gate (P17).
 
 Characterisation
 ----------------
@@ -327,3 +327,30 @@ These findings came from the fifth review of the plan, after the static adder's 
      - serious
      - library_block is routed in a run of its own (blocks/library_block.tcl and the Makefile's block rule). It holds every instance of adder4_static and one spare of each row cell drawn after it, with the spare's inputs on the adder's input nets and its output on a net that nothing reads. ``[routed]`` names its database and GDS, and adder4_static keeps its own cells only.
      - signoff routed on library_block (every row cell as now drawn, LVS and the kit's DRC), signoff rebuilt (the committed netlists and LEF of adder4_static equal the ones just built), tests/proof.test (the library-* cases) and tests/gatesim.test (library-block-passes, the 512 wavefronts on the routed library block).
+
+Sixth review
+------------
+
+These findings came from the sixth review of the plan, after afra_th23ss_1, afra_th34w2ss_1 and the workload repair had landed. P17 changes only the fault entries of signoff/afra.toml. P18 adds two figures to the wavefront bench, each with a spec row. Neither changes a cell, a layout or the routed adder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P17
+     - Every [[fault]] entry named a whole check (``fails = "logic"``), so signoff ran all of that check on the faulted copy with one job. For keeper_widened that took in the item adder4_static/bench, for which the wavefront bench stands in at tt and ss, although the static adder holds no semi-static cell. In a fresh clone of main at 26ece91 under ``taskset -c 0,1``, .ci/run took 1315 s, the faults check 431 s of it and keeper_widened alone 412 s, while the catch came from the cells' own logic items. Every further adder would have added its wavefront runs to each such entry.
+     - serious
+     - Every entry names the item that its fault must fail, as CHECK:ITEM: hold_contact_removed fails lvs:afra_th23s_1, hold_contact_removed_hysteresis spec:hysteresis_static, and th34w2_weight_swapped logic:afra_th34w2s_1. The keeper_widened patch has two named entries, keeper_widened_th23ss for logic:afra_th23ss_1 and keeper_widened_th34w2ss for logic:afra_th34w2ss_1, so that the keeper is shown to hold each gate's set. No patch, cell or limit changed.
+     - signoff faults, whose text for each entry names the item that caught it.
+   * - P18
+     - A seeded draw of 24 single-transistor faults in the extracted static adder (seed 20261226), each through the wavefront bench at tt, left a device tied on in a register's reset path that draws over 100 uA while RST is held. Every register still clears, so the bench, which judged rails and latencies only, gave errors = 0. The PMOS of reg_co1's RST inverter tied on gives the same figure, 137.1 uA at tt against 4.47 nA for the healthy adder.
+     - serious
+     - The bench runs two DC operating points with RST held and every input at NULL, with KI low and with KI high, and divides the current drawn at each by the cells' Liberty leakage in the states that they rest in there. rest_ratio_static holds both ratios between 0.8 and 1.25, a band that a factor of 2 either way leaves. The bench also takes the mean current over the 0.5 ns before each of the 19 source edges from DATA 2 to the RST release, and pre_edge_static holds the largest to 2000 nA, 15 times the healthy adder's tail. It refuses a window that begins before the last rail of the step before it crosses. doc/adder4.md gives both limits and their reasons.
+     - wavefront_static at tt and ss (rest_ratio_static, pre_edge_static), tests/wavefront.test (rest-states-ki-low, rest-states-ki-high, rest-liberty-hand, rest-unknown-state, rest-garbled-condition, rest-band-low, rest-band-high, rest-band-factor-two, rest-limits-in-spec, rest-read and its five refusals, rest-figures-corner, rest-healthy, rest-register-reset-path, rest-reset-buffer, and the window-* cases). rest-register-reset-path and rest-reset-buffer run two extracted copies with a DC path that only RST held opens, and both ratios of each lie over 30,000. The same register fault through the whole bench at tt gave errors = 0, ratios of 30534 and 31648, and 137134 nA in the window before the RST release. That run was made once, outside CI, in the work tree of the change.
+
+A healthy adder lies within 1% of its Liberty sum: 4.470 nA against 4.490 nA (KI low) and 4.291 nA against 4.332 nA (KI high) at tt, and 16.579 nA against 16.583 nA and 16.570 nA against 16.578 nA at ss, in ``signoff sim signoff/afra.toml wavefront_static`` in the work tree of the change. The score row for the class of P18 (score:fault_draw_block:quiescent_current) is dropped from signoff/pending, because both DC-path cases fail the bench as they must.

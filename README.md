@@ -93,7 +93,7 @@ doc/datasheets/NAME.md is the one-page datasheet of each cell, written by study/
 
 doc/adder4.md describes adder4, the 4-bit dual-rail ripple adder with output registers that proves the cells in a block, with its ports and its reset rule. `make netlists` writes its structural Verilog and SPICE netlists into blocks/ from the full adder mapping in proof/full_adder.map. `make proof` runs the mapping proof, which walks every sequence of input sets through one full adder and all 512 operand sets through the 4-bit adder and then compares both netlists with the proven mapping. Its last line reads `PROOF PASS` or `PROOF FAIL`, and `make test` runs it before the tests. `make reset` measures the adder's NULL latency at ss on the schematic netlist.
 
-`make blocks` places and routes the static adder with OpenROAD from the scripts in flow/ and writes its GDS and abstract LEF with Magic into build/flow/adder4_static/. In a run of its own it routes library_block, the static adder with one spare of each row cell drawn after it, and the sign-off's `routed` check runs the kit's DRC and LVS on that block. The sign-off also takes the routed adder as a block of its own, runs DRC, LVS and Magic extraction on it, and simulates the extraction in the wavefront bench (benches/wavefront.tcl). The bench drives nine DATA and NULL wavefronts and a reset from DATA through the extracted adder at tt and ss, checks every registered sum and every return to NULL, and prints the latency of each half period. From the adder's own supply current over wavefronts 2 to 9 it also prints the peak current drawn and returned, the charge per wavefront and the spectrum's main lines, which doc/study.md sets side by side for the styles. `make benches` writes its deck, and the port table's RST time comes from its reset step at ss. doc/adder4.md gives the flow's steps, the block's size and the bench.
+`make blocks` places and routes the static adder with OpenROAD from the scripts in flow/ and writes its GDS and abstract LEF with Magic into build/flow/adder4_static/. In a run of its own it routes library_block, the static adder with one spare of each row cell drawn after it, and the sign-off's `routed` check runs the kit's DRC and LVS on that block. The sign-off also takes the routed adder as a block of its own, runs DRC, LVS and Magic extraction on it, and simulates the extraction in the wavefront bench (benches/wavefront.tcl). The bench drives nine DATA and NULL wavefronts and a reset from DATA through the extracted adder at tt and ss, checks every registered sum and every return to NULL, and prints the latency of each half period. From the adder's own supply current over wavefronts 2 to 9 it also prints the peak current drawn and returned, the charge per wavefront and the spectrum's main lines, which doc/study.md sets side by side for the styles. It also holds the adder's supply current at rest, at DC with RST held against the cells' Liberty leakage and before each source edge against a fixed bound, so that a DC path that leaves every rail correct still fails. `make benches` writes its deck, and the port table's RST time comes from its reset step at ss. doc/adder4.md gives the flow's steps, the block's size and the bench.
 
 ## Layout
 

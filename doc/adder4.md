@@ -179,3 +179,37 @@ Each miss counts once in wavefront_static.errors, which the specification holds 
 The first two columns come from `signoff run signoff/afra.toml`, run by `make test` in the CI run (`taskset -c 0,1 bash .ci/run` on a fresh clone) at commit 4667aff. The last two are those of the eight seeded sets that the bench used before (design review P15), with the same 30-cell netlist and the deck that the CI run at commit f04fb97 measured. They are taken from the CI run at commit da2dcda, which ran that deck again and gave the same supply figures as f04fb97 to the last digit. The slowest wavefronts are now 15 + 1 + 0 (7) and 0 + 14 + 1 (3), whose carries ripple through bits 1 to 3. The period of 6 ns at tt and 10 ns at ss is held by benches/wavefront.tcl, because signoff refuses parameters on a corner of the locked specification. The bench is therefore a command bench. `tclsh benches/wavefront.tcl run static` writes a deck for SIGNOFF_CORNER in the run's folder that includes signoff's model header, the extracted adder and inverter, `.param period` and the committed deck benches/wavefront_static.sp, runs ngspice with one thread and a 5 ps maximum step, and prints the figures. `make benches` writes the committed deck with `tclsh benches/wavefront.tcl deck static`, and the sign-off holds it equal to the one just built. In the CI run at commit 4667aff, ngspice took 157 s at tt and 235 s at ss, the two corners side by side on the two cores.
 
 tests/wavefront.test judges written waves for the bench's own checks: unequal latencies of two rails in both orders, a rail passing 90% of VDD 1 ps before and 1 ps after the DATA check, a rail at 10% of VDD and 1 mV above it at the NULL check, a sum one bit wrong, a register that sets again, one that is never cleared and one at the 10% level after the release, and missing, garbled, short and incomplete wave files. It holds the committed deck's operands to the bench's and to every combination at every bit, and it requires the generator's check to refuse a bit that misses one combination and repeats another, a ninth set that repeats one at every bit, seven sets that miss one, an operand of 16 and a garbled operand, each with the bit or wavefront named. It also runs the early-release case through ngspice at tt on the extracted adder, and sets the first wavefront's latencies from that run beside a second figure. Summing the tt Liberty's delays along the path of 15 + 0 + 1 (the driver pair on CI1, the 1-rail carries of bits 0 to 3, the 0-rail sum of bit 3 and its register), with each net loaded by its fanout's pins and its extracted wiring, gives 1758 ps rising and 2157 ps falling against the simulated 1664 ps from DATA and 2086 ps from NULL. The test requires each within 10% of its own edge's path and outside 10% of the other's.
+
+## Resting supply current
+
+A DC path that leaves every rail correct passes every check above. In a fault draw on the extracted adder, a device tied on in a register's reset path drew 137 uA for as long as RST was held, and every register still cleared (design review P18). The bench therefore holds the adder's supply current at rest in two ways, each with a spec row of its own at tt and ss.
+
+**Resting points.** Before the transient, the bench runs two DC operating points of the same circuit with RST held high and every input rail low, first with KI low, which is the state at the deck's own t = 0, and then with KI high. At each point it divides the current drawn from vadder by the sum of the cells' Liberty leakage in the states that they rest in there, each state's leakage power taken from the committed Liberty of the run's corner and divided by that Liberty's voltage. The bench settles the gate network of blocks/adder4_static.spice with those inputs to find the states, which are the following.
+
+| Cells | State with KI low | State with KI high |
+|---|---|---|
+| 8 afra_th23s_1 (faN_co0, faN_co1) | !A&!B&!C&!Z | !A&!B&!C&!Z |
+| 8 afra_th34w2s_1 (faN_s0, faN_s1) | !A&!B&!C&!D&!Z | !A&!B&!C&!D&!Z |
+| 10 afra_th22n_1 (the registers) | !A&!B&RST&!Z | !A&B&RST&!Z |
+| ki_inv0 and ki_inv1 | !A&Z and A&!Z | A&!Z and !A&Z |
+| rst_inv0 and rst_inv1 | A&!Z and !A&Z | A&!Z and !A&Z |
+
+The driver pairs are on their own supply and are not counted. rest_ratio_static holds both ratios between 0.8 and 1.25. The Liberty's leakage comes from the same extracted cells at the same corner, and the block's extraction adds only capacitance, so a healthy adder lies within 1% of its sum. Its ratios are slightly under 1 because an input pin that a driver holds high (RST, and KI at the second point) draws its gate leakage, about 20 pA at tt, from the drivers' supply, while the Liberty counts it in the cell's own. The band leaves room for that and for rounding, and a factor of 2 either way falls outside it. An extra current of a quarter of the sum, 1.1 nA at tt and 4.1 nA at ss, already leaves the band. A ratio under 0.8 means that the adder draws less than its cells leak, which points to a cell that has lost its supply.
+
+**Windows before the edges.** The resting points see the reset state only, and a DC path that opens only under some DATA set shows only in the transient. The bench therefore also takes the mean current drawn over the 0.5 ns before each source edge from DATA 2 to the RST release, 19 windows in all, and pre_edge_static holds the largest of them to 2000 nA. Inside a wavefront the cells' inner nodes still relax through leakage, so these means are a slowly falling tail rather than the resting current, from 22.5 to 133.0 nA at tt and from 45.5 to 119.9 nA at ss. The bound clears that tail 15 times over, while a device tied on against a hold network draws tens of microamperes (33 to 44 uA in a single gate, design review P5).
+
+A window ends at its source edge, which the driver pairs delay further before the adder sees it, and it must begin after the last rail of the step before it has crossed its level. A 0.5 ns window leaves 332 ps to the least NULL margin at tt (832.4 ps). The bench stops with an error where a window would begin before that crossing, or where the gates have not returned to NULL by the RST release, because the window would then hold switching current. Where the step before has missed its check, which errors already counts, the window is left out and the report says so.
+
+| Figure | Bench name | tt | ss |
+|---|---|---|---|
+| Current drawn at rest, KI low | rest_na_ki_low | 4.470 nA | 16.579 nA |
+| Liberty sum, KI low | rest_liberty_na_ki_low | 4.490 nA | 16.583 nA |
+| Ratio, KI low | rest_ratio | 0.9955 | 0.9998 |
+| Current drawn at rest, KI high | rest_na_ki_high | 4.291 nA | 16.570 nA |
+| Liberty sum, KI high | rest_liberty_na_ki_high | 4.332 nA | 16.578 nA |
+| Ratio, KI high | rest_ratio | 0.9906 | 0.9995 |
+| Largest mean before an edge | pre_edge_na | 133.0 nA, before DATA 3 | 119.9 nA, before DATA 8 |
+
+These figures come from `signoff sim signoff/afra.toml wavefront_static` on the extracted adder, run in the work tree of the change that added the two rows. The bench prints rest_ratio once for each point, and the row judges both. It writes the operating points' deck and output to rest/ in its run folder, and it adds each point and each window to wavefront.steps. Every later adder's bench carries the same two rows with the same limits.
+
+tests/wavefront.test holds the resting states at both points, the Liberty sum against a count read from the Liberty's text at tt and ss, ratios just outside and just inside each end of the band, a state that the Liberty lacks, garbled conditions, and missing, garbled and malformed operating-point output. It runs ngspice at the resting points only, at tt, on the extracted adder and on two copies with a DC path that only RST held opens: the PMOS of reg_co1's RST inverter tied on (tests/faults/rest_register_reset_pmos_on.patch, the class of P18) and the NMOS of rst_inv1 tied on (tests/faults/rest_reset_buffer_nmos_on.patch). The healthy adder lies inside the band at both points, and the copies draw 137.1 uA and 204.5 uA, over 30,000 times their sums. On written waves it holds the window figure to means of 1999 and 2001 nA, unequal windows in both orders, a ramp and a partial level against their hand means, a DC path of 30 uA that opens in one DATA state only, windows that begin 1 ps after and 1 ps before the last crossing, a step that misses its check, gates still high at the release, and missing and garbled current.
