@@ -5,6 +5,7 @@ namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches hysteresis.tcl]
+source [file join $root tests spec.tcl]
 
 # Keep scratch files out of the work tree
 configure {*}$argv
@@ -325,19 +326,6 @@ proc case_libraries {order args} {
     return $result
 }
 set cases 0
-
-# Value of a [[spec]] row's key in signoff/afra.toml
-proc spec_row {name key} {
-    global root
-    set text [slurp [file join $root signoff afra.toml]]
-    if {![regexp "\\\[\\\[spec\\\]\\\]\\s*\\nname = \"$name\"\\n(\[^\\\[\]*)" $text -> body]} {
-        error "signoff/afra.toml has no spec row $name"
-    }
-    if {![regexp -line "^$key = (\\S+)\$" $body -> value]} {
-        error "spec row $name has no $key"
-    }
-    return [string trim $value \"]
-}
 
 # Run the bench on copies of the schematics at tt and ss at once, one
 # ngspice thread each, with a fault patch applied where one is named
