@@ -22,15 +22,30 @@ namespace eval afra_char {
     # late release, and a removal keeps Z below 5% of VDD
     variable pushout 1.005
     variable glitch 0.05
+
+    # a set-up step holds its inputs this long before the load's share, in
+    # s: long enough for a keeper to pull an X lifted over VDD back to it
+    variable settle 7.5e-9
+
+    # the first table point run again with set-up steps twice as long
+    # must give each delay and slew within 2% or 1 ps; a stack node that
+    # floats charges under leakage and never settles, but moves a figure
+    # by under 1% for each doubling of the hold
+    variable settled_tolerance 0.02
+    variable settled_floor 1e-12
 }
 
 # Step lengths in s, from the slew in ns and load in pF
 #
-# Z must be within 2% of its rail at the end of a step; the energy takes
-# off the load's charge as it stands then, so the rest of the settling
-# does not count as the cell's own.
-proc afra_char::setup_width {load} {
-    return [expr {0.5e-9 + $load * 25e-9}]
+# A set-up step is long enough for the cell's internal nodes to settle as
+# well as Z, and a measured edge comes no sooner than a set-up step's
+# length after the inputs last changed or the last measured step ended.
+# Z must be within 2% of its rail at the end of a measured step; the
+# energy takes off the load's charge as it stands then, so the rest of
+# the settling does not count as the cell's own.
+proc afra_char::setup_width {load {scale 1}} {
+    variable settle
+    return [expr {$scale * ($settle + $load * 25e-9)}]
 }
 
 proc afra_char::edge_width {slew load} {
@@ -85,8 +100,9 @@ proc afra_char::anchor {cell prepare z} {
 }
 
 # Steps of one case: set-up steps where needed, then each measured edge.
-# The cell starts with every input low and Z low.
-proc afra_char::edge_case {cell pin slew load edges} {
+# The cell starts with every input low and Z low. A scale of 2 makes
+# every set-up step twice as long.
+proc afra_char::edge_case {cell pin slew load edges {scale 1}} {
     variable corner
     set pins [afra_model::pins $cell]
     set vector {}
@@ -94,7 +110,8 @@ proc afra_char::edge_case {cell pin slew load edges} {
         dict set vector $input 0
     }
     set z 0
-    set time [setup_width $load]
+    set time [setup_width $load $scale]
+    set changed 0
     set steps {}
     set measures {}
     set expected {}
@@ -109,9 +126,11 @@ proc afra_char::edge_case {cell pin slew load edges} {
         foreach setup $setups {
             if {$setup eq $vector} continue
             lappend steps [step $pins $setup $time {}]
-            set time [expr {$time + [setup_width $load]}]
+            set changed $time
+            set time [expr {$time + [setup_width $load $scale]}]
             set vector $setup
         }
+        set time [expr {max($time, $changed + [setup_width $load $scale])}]
         set width [edge_width $slew $load]
         lappend steps [step $pins $after $time [list $pin [ramp $slew]]]
         set output_edge [expr {$from ? "fall" : "rise"}]
@@ -122,6 +141,7 @@ proc afra_char::edge_case {cell pin slew load edges} {
         }
         dict set widths $name $width
         set time [expr {$time + $width}]
+        set changed $time
         set vector $after
         set z [expr {1 - $from}]
     }
@@ -335,6 +355,22 @@ proc afra_char::check_setup {values name from} {
     }
 }
 
+# Whether an edge's delay and slew stand when its set-up steps are twice
+# as long, that is whether the cell had settled before it
+proc afra_char::check_settled {values name check} {
+    variable settled_tolerance
+    variable settled_floor
+    foreach value {delay slew} {
+        set short [dict get $values ${name}_$value]
+        set long [dict get $values ${check}_$value]
+        set apart [expr {abs($short - $long)}]
+        if {$apart > $settled_floor && $apart > $settled_tolerance * abs($long)} {
+            error [format "%s: the %s is %.2f ps after set-up steps and %.2f ps after steps twice as long; the cell has not settled before its edge" \
+                $name $value [expr {$short * 1e12}] [expr {$long * 1e12}]]
+        }
+    }
+}
+
 proc afra_char::check_end {values name from} {
     variable corner
     set vdd [dict get $corner vdd]
@@ -345,6 +381,8 @@ proc afra_char::check_end {values name from} {
     return $end
 }
 
+# Table sweep of one pin, and last the first point again with set-up
+# steps twice as long; the lightest load has the shortest set-up steps
 proc afra_char::sweep {cell pin edges} {
     set cases {}
     set expected {}
@@ -362,6 +400,15 @@ proc afra_char::sweep {cell pin edges} {
             incr index
         }
     }
+    set named {}
+    foreach edge $edges {
+        dict set edge name c_[dict get $edge name]
+        lappend named $edge
+    }
+    set case [edge_case $cell $pin [lindex [afra_setup::slews] 0] \
+        [lindex [afra_setup::loads] 0] $named 2]
+    lappend cases $case
+    lappend expected {*}[dict get $case expected]
     submit $cell.$pin.table [deck_lines $cell "$cell tables of $pin" $cases] $expected \
         [list afra_char::swept $cell $pin $edges $cases]
 }
@@ -374,6 +421,10 @@ proc afra_char::swept {cell pin edges cases values} {
     foreach edge $edges {
         set input_edge [dict get $edge input_edge]
         set from [dict get $edge from]
+        set check c_[dict get $edge name]
+        check_setup $values $check $from
+        check_end $values $check $from
+        check_settled $values p0_[dict get $edge name] $check
         set output_edge [expr {$from ? "fall" : "rise"}]
         set delay {}
         set slew {}

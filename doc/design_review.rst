@@ -354,3 +354,21 @@ These findings came from the sixth review of the plan, after afra_th23ss_1, afra
      - wavefront_static at tt and ss (rest_ratio_static, pre_edge_static), tests/wavefront.test (rest-states-ki-low, rest-states-ki-high, rest-liberty-hand, rest-unknown-state, rest-garbled-condition, rest-band-low, rest-band-high, rest-band-factor-two, rest-limits-in-spec, rest-read and its five refusals, rest-figures-corner, rest-healthy, rest-register-reset-path, rest-reset-buffer, and the window-* cases). rest-register-reset-path and rest-reset-buffer run two extracted copies with a DC path that only RST held opens, and both ratios of each lie over 30,000. The same register fault through the whole bench at tt gave errors = 0, ratios of 30534 and 31648, and 137134 nA in the window before the RST release. That run was made once, outside CI, in the work tree of the change.
 
 A healthy adder lies within 1% of its Liberty sum: 4.470 nA against 4.490 nA (KI low) and 4.291 nA against 4.332 nA (KI high) at tt, and 16.579 nA against 16.583 nA and 16.570 nA against 16.578 nA at ss, in ``signoff sim signoff/afra.toml wavefront_static`` in the work tree of the change. The score row for the class of P18 (score:fault_draw_block:quiescent_current) is dropped from signoff/pending, because both DC-path cases fail the bench as they must.
+
+Repairs after the sixth review
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P19
+     - afra_th34w2ss_1's light-load D rise lay 8% slow: set-up steps ended before the keeper returned X to VDD.
+     - minor
+     - Set-up holds 7.5 ns plus load; a rerun with doubled set-up must agree within 2% or 1 ps.
+     - tests/char.test (reference-settled-rise, settled-*)

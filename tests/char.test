@@ -174,6 +174,90 @@ test end-past-falling "Z 2.1% above VSS at the end of a falling step is refused"
     catch {afra_char::check_end [dict create e_end [expr {1.2 * 0.021}]] e 1}
 } -result 1
 
+# Set-up steps and their check with steps twice as long
+proc step_times {case} {
+    set times {}
+    foreach step [dict get $case steps] {
+        lappend times [lindex [dict get $step A] 0]
+    }
+    return $times
+}
+
+proc inverter_case {scale} {
+    afra_char::edge_case afra_inv_1 A 0.0186 0.001 [list \
+        [dict create name r side {} from 1 input_edge rise] \
+        [dict create name f side {} from 0 input_edge fall]] $scale
+}
+
+test setup-before-edge "a measured edge comes 7.525 ns after its set-up step at 1 fF, and 15.05 ns with steps twice as long" -body {
+    set times [step_times [inverter_case 1]]
+    set doubled [step_times [inverter_case 2]]
+    list [format %.4g [expr {([lindex $times 2] - [lindex $times 1]) * 1e9}]] \
+        [format %.4g [expr {([lindex $doubled 2] - [lindex $doubled 1]) * 1e9}]]
+} -result {7.525 15.05}
+
+test setup-after-edge "an edge that needs no set-up step still waits a set-up step's length after the last measured step" -body {
+    set times [step_times [inverter_case 1]]
+    set gap [expr {[lindex $times 3] - [lindex $times 2]}]
+    format %.4g [expr {($gap - [afra_char::edge_width 0.0186 0.001]) * 1e9}]
+} -result 7.525
+
+proc settled_values {delay long_delay {slew 70e-12} {long_slew 70e-12}} {
+    dict create e_delay $delay c_delay $long_delay e_slew $slew c_slew $long_slew
+}
+
+test settled-inside "a delay 1.9% shorter after set-up steps twice as long is taken" -body {
+    afra_char::check_settled [settled_values 166.0e-12 162.9e-12] e c
+} -result {}
+
+test settled-past-longer "a delay 2.1% longer after set-up steps twice as long is refused" -body {
+    list [catch {afra_char::check_settled [settled_values 166.0e-12 169.55e-12] e c} message] \
+        [string match "*e: the delay is 166.00 ps after set-up steps and 169.55 ps after steps twice as long*" $message]
+} -result {1 1}
+
+test settled-past-shorter "a delay 2.1% shorter after set-up steps twice as long is refused" -body {
+    catch {afra_char::check_settled [settled_values 166.0e-12 162.6e-12] e c}
+} -result 1
+
+test settled-floor-inside "a delay 0.9 ps apart, 2.2% of it, is taken" -body {
+    afra_char::check_settled [settled_values 40.0e-12 40.9e-12] e c
+} -result {}
+
+test settled-floor-past "a delay 1.1 ps apart, 2.7% of it, is refused" -body {
+    catch {afra_char::check_settled [settled_values 40.0e-12 41.1e-12] e c}
+} -result 1
+
+test settled-slew-past "a slew 2.1% apart is refused where the delays agree" -body {
+    list [catch {afra_char::check_settled [settled_values 166e-12 166e-12 70e-12 71.5e-12] e c} message] \
+        [string match "*e: the slew is*" $message]
+} -result {1 1}
+
+test settled-missing "an edge with no value from the run with longer set-up steps is refused" -body {
+    catch {afra_char::check_settled [dict create e_delay 166e-12 e_slew 70e-12] e c}
+} -result 1
+
+# The characteriser on a copy with the set-up hold cut to 0.5 ns
+# (tests/faults/char_setup_short.patch), on afra_th34w2ss_1 at tt
+test settled-short-setup "set-up steps of 0.5 ns stop the characterisation of afra_th34w2ss_1 at its D rise, and no results are written" -body {
+    set netlist [file join $root build extracted afra_th34w2ss_1.spice]
+    if {![file exists $netlist]} {
+        error "no extracted netlist $netlist; make test builds it first"
+    }
+    set dir [makeDirectory project.[incr ::projects]]
+    file copy [file join $root char] $dir
+    file mkdir [file join $dir signoff] [file join $dir build lef] [file join $dir build extracted]
+    file copy [file join $root signoff afra.limits.toml] [file join $dir signoff]
+    file copy [file join $root lef afra_th34w2ss_1.lef] [file join $dir build lef]
+    file copy $netlist [file join $dir build extracted]
+    exec patch -s -p1 -d $dir -i [file join $root tests faults char_setup_short.patch]
+    set code [catch {exec tclsh [file join $dir char characterise.tcl] [file join $dir out] tt \
+        -cells afra_th34w2ss_1 2>@1} output]
+    regexp {afra_th34w2ss_1.D.table: p0_rise_d: [^\n]*} $output refusal
+    puts "  [expr {[info exists refusal] ? $refusal : {no refusal at D}}]"
+    list $code [info exists refusal] [string match "*has not settled before its edge*" $output] \
+        [file exists [file join $dir out tt afra_th34w2ss_1.dict]]
+} -result {1 1 1 0}
+
 # Recovery and removal search
 proc mock_search {low high side limit} {
     set search [afra_search::start $low $high $side]
@@ -384,6 +468,48 @@ test reference-inverter "afra_inv_1 at tt lies within 5% of the separate deck's 
     list [expr {abs($rise / 19.9 - 1) < 0.05}] [expr {abs($fall / 17.7 - 1) < 0.05}] \
         [expr {abs($leakage / 36.0 - 1) < 0.05}]
 } -result {1 1 1}
+
+# D rise of afra_th34w2ss_1 from a settled side state, in a deck of its
+# own: A low, B and C high held 5 ns, then D on a straight ramp of 18.6 ps
+# from 20 to 80% into 1 fF, at tt on the extracted netlist
+proc settled_rise {dir} {
+    global root
+    set netlist [file join $root build extracted afra_th34w2ss_1.spice]
+    if {![file exists $netlist]} {
+        error "no extracted netlist $netlist"
+    }
+    file mkdir $dir
+    afra_deck::spiceinit $dir
+    set chan [open [file join $dir deck.sp] w]
+    puts $chan [join [list "* afra_th34w2ss_1 D rise from a settled side state" \
+        ".lib cornerMOSlv.lib mos_tt" ".include $netlist" ".temp 25" \
+        "vdd vdd 0 1.2" "vss vss 0 0" "va a 0 0" \
+        "vb b 0 pwl(0 0 1n 0 1.01n 1.2)" "vc c 0 pwl(0 0 1n 0 1.01n 1.2)" \
+        "vd d 0 pwl(0 0 6n 0 6.031n 1.2)" \
+        "xcell a b c d z vdd vss afra_th34w2ss_1" "cz z 0 1f" \
+        ".control" "tran 1p 8n 0 10p" \
+        "meas tran delay trig v(d) val=0.6 rise=1 targ v(z) val=0.6 rise=1" \
+        "echo \"afra value delay \$&delay\"" "quit" ".endc" ".end"] \n]
+    close $chan
+    set saved [pwd]
+    cd $dir
+    set code [catch {exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.sp 2>@1} output]
+    cd $saved
+    if {$code} {
+        error "ngspice stopped: $output"
+    }
+    return [dict get [afra_deck::parse_values $output delay] delay]
+}
+
+test reference-settled-rise "afra_th34w2ss_1's D rise at tt, 18.6 ps and 1 fF lies within 5% or 2 ps of a run from a side state held 5 ns" -body {
+    set in [open [file join $root lib afra_tt_1p20V_25C.lib] r]
+    set text [read $in]
+    close $in
+    set liberty [expr {[table_entry $text afra_th34w2ss_1 D cell_rise] * 1e3}]
+    set settled [expr {[settled_rise [makeDirectory settled]] * 1e12}]
+    puts [format "  afra_th34w2ss_1 D rise at 18.6 ps and 1 fF: Liberty %.1f ps, settled run %.1f ps" $liberty $settled]
+    expr {abs($liberty / $settled - 1) <= 0.05 || abs($liberty - $settled) <= 2}
+} -result 1
 
 cleanupTests
 file delete -force $scratch

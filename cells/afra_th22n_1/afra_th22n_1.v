@@ -20,9 +20,9 @@ module afra_th22n_1 (A, B, RST, Z);
   output Z;
   afra_th22n_1_state state (Z, A, B, RST);
   specify
-    (A => Z) = (0.2355, 0.2585);
-    (B => Z) = (0.2460, 0.2529);
-    (RST => Z) = (0.2872, 0.2135);
+    (A => Z) = (0.2355, 0.2602);
+    (B => Z) = (0.2464, 0.2543);
+    (RST => Z) = (0.2867, 0.2145);
   endspecify
 endmodule
 `endcelldefine

@@ -22,9 +22,9 @@ module afra_th23s_1 (A, B, C, Z);
   output Z;
   afra_th23s_1_state state (Z, A, B, C);
   specify
-    (A => Z) = (0.2372, 0.2950);
-    (B => Z) = (0.2532, 0.3114);
-    (C => Z) = (0.2406, 0.3153);
+    (A => Z) = (0.2378, 0.2950);
+    (B => Z) = (0.2538, 0.3119);
+    (C => Z) = (0.2409, 0.3168);
   endspecify
 endmodule
 `endcelldefine

@@ -22,9 +22,9 @@ module afra_th23ss_1 (A, B, C, Z);
   output Z;
   afra_th23ss_1_state state (Z, A, B, C);
   specify
-    (A => Z) = (0.2371, 0.2679);
-    (B => Z) = (0.2440, 0.2683);
-    (C => Z) = (0.2324, 0.2602);
+    (A => Z) = (0.2377, 0.2681);
+    (B => Z) = (0.2445, 0.2677);
+    (C => Z) = (0.2327, 0.2616);
   endspecify
 endmodule
 `endcelldefine

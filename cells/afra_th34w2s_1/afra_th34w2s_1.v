@@ -28,9 +28,9 @@ module afra_th34w2s_1 (A, B, C, D, Z);
   afra_th34w2s_1_state state (Z, A, B, C, D);
   specify
     (A => Z) = (0.2335, 0.4270);
-    (B => Z) = (0.2949, 0.4257);
-    (C => Z) = (0.2980, 0.4317);
-    (D => Z) = (0.2922, 0.4225);
+    (B => Z) = (0.2949, 0.4265);
+    (C => Z) = (0.2970, 0.4330);
+    (D => Z) = (0.2928, 0.4255);
   endspecify
 endmodule
 `endcelldefine

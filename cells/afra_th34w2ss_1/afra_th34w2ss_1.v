@@ -27,10 +27,10 @@ module afra_th34w2ss_1 (A, B, C, D, Z);
   output Z;
   afra_th34w2ss_1_state state (Z, A, B, C, D);
   specify
-    (A => Z) = (0.2350, 0.3161);
-    (B => Z) = (0.2873, 0.3324);
-    (C => Z) = (0.2883, 0.3390);
-    (D => Z) = (0.2794, 0.3268);
+    (A => Z) = (0.2329, 0.3154);
+    (B => Z) = (0.2809, 0.3327);
+    (C => Z) = (0.2827, 0.3405);
+    (D => Z) = (0.2722, 0.3299);
   endspecify
 endmodule
 `endcelldefine

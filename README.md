@@ -44,6 +44,7 @@ lib/afra_tt_1p20V_25C.lib and lib/afra_ss_1p08V_125C.lib hold the timing and pow
 | Delay and slew tables | 5 x 5, input slew 18.6, 96.6, 329.4, 1263 and 2507 ps by load 1, 23.4, 64.8, 180 and 300 fF |
 | Thresholds | delay at 50%, slew from 20 to 80%, straight input ramps |
 | Side state of an arc | the slowest that the statetable allows, picked by a run at 96.6 ps and 23.4 fF |
+| Set-up before an edge | the side state held 7.5 ns + 25 ns/pF x load after the last input change or measured step, long enough for a keeper to pull X back to its rail; the first table point, run again with set-up twice as long, must give each delay and slew within 2% or 1 ps |
 | Energy | from VDD over the output step, less leakage and the charge that the supply puts on the load |
 | Leakage | one operating point for every state that the cell can rest in |
 | Recovery and removal of RST | 3 x 3, slews 18.6, 329.4 and 2507 ps, against the falling edges of A and B with the other input high |

@@ -178,7 +178,7 @@ Each miss counts once in wavefront_static.errors, which the specification holds 
 
 The first two columns come from `signoff run signoff/afra.toml`, run by `make test` in the CI run (`taskset -c 0,1 bash .ci/run` on a fresh clone) at commit 4667aff. The last two are those of the eight seeded sets that the bench used before (design review P15), with the same 30-cell netlist and the deck that the CI run at commit f04fb97 measured. They are taken from the CI run at commit da2dcda, which ran that deck again and gave the same supply figures as f04fb97 to the last digit. The slowest wavefronts are now 15 + 1 + 0 (7) and 0 + 14 + 1 (3), whose carries ripple through bits 1 to 3. The period of 6 ns at tt and 10 ns at ss is held by benches/wavefront.tcl, because signoff refuses parameters on a corner of the locked specification. The bench is therefore a command bench. `tclsh benches/wavefront.tcl run static` writes a deck for SIGNOFF_CORNER in the run's folder that includes signoff's model header, the extracted adder and inverter, `.param period` and the committed deck benches/wavefront_static.sp, runs ngspice with one thread and a 5 ps maximum step, and prints the figures. `make benches` writes the committed deck with `tclsh benches/wavefront.tcl deck static`, and the sign-off holds it equal to the one just built. In the CI run at commit 4667aff, ngspice took 157 s at tt and 235 s at ss, the two corners side by side on the two cores.
 
-tests/wavefront.test judges written waves for the bench's own checks: unequal latencies of two rails in both orders, a rail passing 90% of VDD 1 ps before and 1 ps after the DATA check, a rail at 10% of VDD and 1 mV above it at the NULL check, a sum one bit wrong, a register that sets again, one that is never cleared and one at the 10% level after the release, and missing, garbled, short and incomplete wave files. It holds the committed deck's operands to the bench's and to every combination at every bit, and it requires the generator's check to refuse a bit that misses one combination and repeats another, a ninth set that repeats one at every bit, seven sets that miss one, an operand of 16 and a garbled operand, each with the bit or wavefront named. It also runs the early-release case through ngspice at tt on the extracted adder, and sets the first wavefront's latencies from that run beside a second figure. Summing the tt Liberty's delays along the path of 15 + 0 + 1 (the driver pair on CI1, the 1-rail carries of bits 0 to 3, the 0-rail sum of bit 3 and its register), with each net loaded by its fanout's pins and its extracted wiring, gives 1758 ps rising and 2157 ps falling against the simulated 1664 ps from DATA and 2086 ps from NULL. The test requires each within 10% of its own edge's path and outside 10% of the other's.
+tests/wavefront.test judges written waves for the bench's own checks: unequal latencies of two rails in both orders, a rail passing 90% of VDD 1 ps before and 1 ps after the DATA check, a rail at 10% of VDD and 1 mV above it at the NULL check, a sum one bit wrong, a register that sets again, one that is never cleared and one at the 10% level after the release, and missing, garbled, short and incomplete wave files. It holds the committed deck's operands to the bench's and to every combination at every bit, and it requires the generator's check to refuse a bit that misses one combination and repeats another, a ninth set that repeats one at every bit, seven sets that miss one, an operand of 16 and a garbled operand, each with the bit or wavefront named. It also runs the early-release case through ngspice at tt on the extracted adder, and sets the first wavefront's latencies from that run beside a second figure. Summing the tt Liberty's delays along the path of 15 + 0 + 1 (the driver pair on CI1, the 1-rail carries of bits 0 to 3, the 0-rail sum of bit 3 and its register), with each net loaded by its fanout's pins and its extracted wiring, gives 1760 ps rising and 2165 ps falling against the simulated 1664 ps from DATA and 2086 ps from NULL. The test requires each within 10% of its own edge's path and outside 10% of the other's.
 
 ## Resting supply current
 

@@ -13,7 +13,7 @@ Z = !A
 
 | Pin | Direction | Use | Capacitance at tt (fF) | Capacitance at ss (fF) |
 |---|---|---|---|---|
-| A | input | signal | 3.05 | 2.93 |
+| A | input | signal | 3.05 | 2.94 |
 | Z | output | signal | n/a | n/a |
 | VDD | inout | power | n/a | n/a |
 | VSS | inout | ground | n/a | n/a |
@@ -30,7 +30,7 @@ Every figure is read at an input slew of 96.6 ps and a load of 23.4 fF on Z, whi
 
 | Input | Z | Delay tt (ps) | Delay ss (ps) | Slew tt (ps) | Slew ss (ps) | Energy tt (fJ) | Energy ss (fJ) |
 |---|---|---|---|---|---|---|---|
-| A fall | rise | 120.9 | 167.9 | 109.2 | 167.9 | 3.84 | 3.12 |
+| A fall | rise | 120.9 | 167.9 | 109.2 | 167.9 | 3.85 | 3.13 |
 | A rise | fall | 102.9 | 143.7 | 77.1 | 124.7 | -0.36 | -0.16 |
 
 A negative energy means that VDD delivered less charge over the step than leakage alone would have drawn.

@@ -21,9 +21,9 @@ Z follows the statetable below. An x matches either level, and no change leaves 
 
 | Pin | Direction | Use | Capacitance at tt (fF) | Capacitance at ss (fF) |
 |---|---|---|---|---|
-| A | input | signal | 4.31 | 4.16 |
-| B | input | signal | 4.01 | 3.86 |
-| RST | input | signal | 2.51 | 2.43 |
+| A | input | signal | 4.32 | 4.17 |
+| B | input | signal | 4.02 | 3.87 |
+| RST | input | signal | 2.51 | 2.44 |
 | Z | output | signal | n/a | n/a |
 | VDD | inout | power | n/a | n/a |
 | VSS | inout | ground | n/a | n/a |
@@ -41,11 +41,11 @@ Every figure is read at an input slew of 96.6 ps and a load of 23.4 fF on Z, whi
 | Input | Z | Delay tt (ps) | Delay ss (ps) | Slew tt (ps) | Slew ss (ps) | Energy tt (fJ) | Energy ss (fJ) |
 |---|---|---|---|---|---|---|---|
 | A rise | rise | 235.5 | 365.0 | 130.3 | 202.9 | 6.84 | 5.67 |
-| A fall | fall | 258.5 | 399.3 | 103.1 | 167.2 | 14.38 | 11.50 |
-| B rise | rise | 246.0 | 384.3 | 130.3 | 202.9 | 7.48 | 6.21 |
-| B fall | fall | 252.9 | 386.5 | 103.1 | 167.3 | 13.06 | 10.46 |
-| RST fall | rise | 287.2 | 446.8 | 130.3 | 202.8 | 13.39 | 10.75 |
-| RST rise (clear) | fall | 213.5 | 324.1 | 90.7 | 148.2 | 14.35 | 11.46 |
+| A fall | fall | 260.2 | 403.0 | 103.2 | 167.5 | 14.48 | 11.60 |
+| B rise | rise | 246.4 | 385.1 | 130.3 | 202.9 | 7.48 | 6.21 |
+| B fall | fall | 254.3 | 389.5 | 103.1 | 167.5 | 13.12 | 10.52 |
+| RST fall | rise | 286.7 | 446.3 | 130.3 | 202.8 | 13.41 | 10.77 |
+| RST rise (clear) | fall | 214.5 | 326.1 | 90.8 | 148.3 | 14.44 | 11.55 |
 
 ## Recovery and removal
 
@@ -71,13 +71,13 @@ Leakage is averaged over the states in which the cell can rest (cell_leakage_pow
 
 The static hysteresis bench drives the gate through every minimal set in every release order and every set below the threshold, with straight input ramps of 96.6 ps slew, 23.4 fF on Z, and a 2 uA pull on the state node X that a floating node cannot hold against. The gate has a supply of its own. The hold margin is the least distance of Z above 90% of VDD while a set or part of it holds, and the low margin the least distance below 10% of VDD at NULL and under sets below the threshold. Settling is the longest time from the mid-point of the last input's fall to Z below 10% of VDD. The quiescent current is the largest mean current that the gate draws from its supply over the last 1 ns before each input edge, and it includes the pull wherever X is held high.
 
-The limits come from the Liberty views. The settling figure of a corner is the slowest fall delay at the bench's slew and load plus the time that the output slew takes from 50% to 10% of VDD, which is two thirds of the 20 to 80% slew. It is 327.2 ps at tt and 510.7 ps at ss, and the limit is 1.5 times the slower of the two. After a full set, Z must be above 90% of VDD within the rise limit, 779.4 ps, found in the same way from the rising arcs. The current limit of a corner is 1.05 times the pull plus the current of the highest leakage state.
+The limits come from the Liberty views. The settling figure of a corner is the slowest fall delay at the bench's slew and load plus the time that the output slew takes from 50% to 10% of VDD, which is two thirds of the 20 to 80% slew. It is 329.1 ps at tt and 514.7 ps at ss, and the limit is 1.5 times the slower of the two. After a full set, Z must be above 90% of VDD within the rise limit, 780.6 ps, found in the same way from the rising arcs. The current limit of a corner is 1.05 times the pull plus the current of the highest leakage state.
 
 | Figure | tt | ss | Limit |
 |---|---|---|---|
-| Hold margin (mV) | 117.9 | 98.3 | min 0 |
+| Hold margin (mV) | 117.9 | 98.5 | min 0 |
 | Low margin (mV) | 119.0 | 106.7 | min 0 |
-| Settling (ps) | 347.8 | 547.1 | max 766.1 |
+| Settling (ps) | 347.8 | 547.1 | max 772.0 |
 | Quiescent current (nA) | 2002.7 | 2004.6 | max 2100.2 at tt, 2101.4 at ss |
 
 The whole bench, which covers every threshold gate, counted 0 errors at tt and 0 at ss.

@@ -23,9 +23,9 @@ Z follows the statetable below. An x matches either level, and no change leaves 
 
 | Pin | Direction | Use | Capacitance at tt (fF) | Capacitance at ss (fF) |
 |---|---|---|---|---|
-| A | input | signal | 5.96 | 5.74 |
-| B | input | signal | 5.92 | 5.70 |
-| C | input | signal | 4.33 | 4.18 |
+| A | input | signal | 5.97 | 5.75 |
+| B | input | signal | 5.94 | 5.72 |
+| C | input | signal | 4.33 | 4.19 |
 | Z | output | signal | n/a | n/a |
 | VDD | inout | power | n/a | n/a |
 | VSS | inout | ground | n/a | n/a |
@@ -42,12 +42,12 @@ Every figure is read at an input slew of 96.6 ps and a load of 23.4 fF on Z, whi
 
 | Input | Z | Delay tt (ps) | Delay ss (ps) | Slew tt (ps) | Slew ss (ps) | Energy tt (fJ) | Energy ss (fJ) |
 |---|---|---|---|---|---|---|---|
-| A rise | rise | 237.2 | 367.4 | 122.6 | 190.6 | 7.07 | 5.90 |
-| A fall | fall | 295.0 | 458.0 | 111.8 | 180.6 | 14.70 | 11.81 |
-| B rise | rise | 253.2 | 393.6 | 124.1 | 192.9 | 6.96 | 5.85 |
-| B fall | fall | 311.4 | 487.1 | 111.6 | 180.6 | 16.11 | 12.93 |
-| C rise | rise | 240.6 | 370.3 | 124.1 | 192.8 | 6.89 | 5.78 |
-| C fall | fall | 315.3 | 496.1 | 111.7 | 180.6 | 15.68 | 12.58 |
+| A rise | rise | 237.8 | 368.6 | 122.6 | 190.5 | 7.07 | 5.90 |
+| A fall | fall | 295.0 | 458.0 | 111.8 | 180.6 | 14.69 | 11.81 |
+| B rise | rise | 253.8 | 394.8 | 124.1 | 192.9 | 6.96 | 5.85 |
+| B fall | fall | 311.9 | 488.2 | 111.6 | 180.6 | 16.13 | 12.96 |
+| C rise | rise | 240.9 | 371.0 | 124.1 | 192.9 | 6.89 | 5.78 |
+| C fall | fall | 316.8 | 498.9 | 111.7 | 180.5 | 15.74 | 12.64 |
 
 ## Leakage
 
@@ -62,13 +62,13 @@ Leakage is averaged over the states in which the cell can rest (cell_leakage_pow
 
 The static hysteresis bench drives the gate through every minimal set in every release order and every set below the threshold, with straight input ramps of 96.6 ps slew, 23.4 fF on Z, and a 2 uA pull on the state node X that a floating node cannot hold against. The gate has a supply of its own. The hold margin is the least distance of Z above 90% of VDD while a set or part of it holds, and the low margin the least distance below 10% of VDD at NULL and under sets below the threshold. Settling is the longest time from the mid-point of the last input's fall to Z below 10% of VDD. The quiescent current is the largest mean current that the gate draws from its supply over the last 1 ns before each input edge, and it includes the pull wherever X is held high.
 
-The limits come from the Liberty views. The settling figure of a corner is the slowest fall delay at the bench's slew and load plus the time that the output slew takes from 50% to 10% of VDD, which is two thirds of the 20 to 80% slew. It is 389.8 ps at tt and 616.5 ps at ss, and the limit is 1.5 times the slower of the two. After a full set, Z must be above 90% of VDD within the rise limit, 783.2 ps, found in the same way from the rising arcs. The current limit of a corner is 1.05 times the pull plus the current of the highest leakage state.
+The limits come from the Liberty views. The settling figure of a corner is the slowest fall delay at the bench's slew and load plus the time that the output slew takes from 50% to 10% of VDD, which is two thirds of the 20 to 80% slew. It is 391.3 ps at tt and 619.3 ps at ss, and the limit is 1.5 times the slower of the two. After a full set, Z must be above 90% of VDD within the rise limit, 785.1 ps, found in the same way from the rising arcs. The current limit of a corner is 1.05 times the pull plus the current of the highest leakage state.
 
 | Figure | tt | ss | Limit |
 |---|---|---|---|
-| Hold margin (mV) | 119.0 | 101.4 | min 0 |
+| Hold margin (mV) | 119.0 | 101.5 | min 0 |
 | Low margin (mV) | 118.6 | 106.4 | min 0 |
-| Settling (ps) | 413.8 | 668.3 | max 924.7 |
+| Settling (ps) | 413.8 | 668.3 | max 928.9 |
 | Quiescent current (nA) | 2004.3 | 2005.8 | max 2100.2 at tt, 2100.9 at ss |
 
 The whole bench, which covers every threshold gate, counted 0 errors at tt and 0 at ss.

@@ -28,10 +28,10 @@ Z follows the statetable below. An x matches either level, and no change leaves 
 
 | Pin | Direction | Use | Capacitance at tt (fF) | Capacitance at ss (fF) |
 |---|---|---|---|---|
-| A | input | signal | 5.64 | 5.48 |
-| B | input | signal | 5.84 | 5.62 |
-| C | input | signal | 5.74 | 5.52 |
-| D | input | signal | 6.24 | 6.03 |
+| A | input | signal | 5.64 | 5.49 |
+| B | input | signal | 5.85 | 5.63 |
+| C | input | signal | 5.72 | 5.49 |
+| D | input | signal | 6.26 | 6.05 |
 | Z | output | signal | n/a | n/a |
 | VDD | inout | power | n/a | n/a |
 | VSS | inout | ground | n/a | n/a |
@@ -50,12 +50,12 @@ Every figure is read at an input slew of 96.6 ps and a load of 23.4 fF on Z, whi
 |---|---|---|---|---|---|---|---|
 | A rise | rise | 233.5 | 358.3 | 123.5 | 191.9 | 8.05 | 6.65 |
 | A fall | fall | 427.0 | 674.3 | 129.9 | 209.5 | 14.88 | 12.03 |
-| B rise | rise | 294.9 | 465.0 | 130.6 | 204.0 | 8.15 | 6.79 |
-| B fall | fall | 425.7 | 671.4 | 129.9 | 209.6 | 15.84 | 12.70 |
-| C rise | rise | 298.0 | 470.8 | 131.0 | 204.5 | 7.17 | 5.98 |
-| C fall | fall | 431.7 | 680.3 | 130.3 | 210.1 | 17.05 | 13.59 |
-| D rise | rise | 292.2 | 465.4 | 130.7 | 204.0 | 6.87 | 5.77 |
-| D fall | fall | 422.5 | 667.2 | 130.0 | 209.5 | 17.20 | 13.67 |
+| B rise | rise | 294.9 | 464.9 | 130.6 | 204.0 | 8.17 | 6.81 |
+| B fall | fall | 426.5 | 673.1 | 129.9 | 209.6 | 15.87 | 12.72 |
+| C rise | rise | 297.0 | 468.2 | 130.9 | 204.4 | 7.24 | 6.03 |
+| C fall | fall | 433.0 | 682.4 | 130.2 | 210.1 | 17.09 | 13.62 |
+| D rise | rise | 292.8 | 466.4 | 130.7 | 204.0 | 6.87 | 5.77 |
+| D fall | fall | 425.5 | 672.9 | 129.9 | 209.6 | 17.31 | 13.78 |
 
 ## Leakage
 
@@ -70,13 +70,13 @@ Leakage is averaged over the states in which the cell can rest (cell_leakage_pow
 
 The static hysteresis bench drives the gate through every minimal set in every release order and every set below the threshold, with straight input ramps of 96.6 ps slew, 23.4 fF on Z, and a 2 uA pull on the state node X that a floating node cannot hold against. The gate has a supply of its own. The hold margin is the least distance of Z above 90% of VDD while a set or part of it holds, and the low margin the least distance below 10% of VDD at NULL and under sets below the threshold. Settling is the longest time from the mid-point of the last input's fall to Z below 10% of VDD. The quiescent current is the largest mean current that the gate draws from its supply over the last 1 ns before each input edge, and it includes the pull wherever X is held high.
 
-The limits come from the Liberty views. The settling figure of a corner is the slowest fall delay at the bench's slew and load plus the time that the output slew takes from 50% to 10% of VDD, which is two thirds of the 20 to 80% slew. It is 518.5 ps at tt and 820.4 ps at ss, and the limit is 1.5 times the slower of the two. After a full set, Z must be above 90% of VDD within the rise limit, 910.6 ps, found in the same way from the rising arcs. The current limit of a corner is 1.05 times the pull plus the current of the highest leakage state.
+The limits come from the Liberty views. The settling figure of a corner is the slowest fall delay at the bench's slew and load plus the time that the output slew takes from 50% to 10% of VDD, which is two thirds of the 20 to 80% slew. It is 519.8 ps at tt and 822.5 ps at ss, and the limit is 1.5 times the slower of the two. After a full set, Z must be above 90% of VDD within the rise limit, 906.7 ps, found in the same way from the rising arcs. The current limit of a corner is 1.05 times the pull plus the current of the highest leakage state.
 
 | Figure | tt | ss | Limit |
 |---|---|---|---|
-| Hold margin (mV) | 119.1 | 101.6 | min 0 |
+| Hold margin (mV) | 119.1 | 101.3 | min 0 |
 | Low margin (mV) | 118.6 | 106.4 | min 0 |
-| Settling (ps) | 546.5 | 893.8 | max 1230.6 |
+| Settling (ps) | 546.5 | 893.8 | max 1233.7 |
 | Quiescent current (nA) | 2007.4 | 2010.8 | max 2100.2 at tt, 2101.0 at ss |
 
 The whole bench, which covers every threshold gate, counted 0 errors at tt and 0 at ss.
