@@ -24,17 +24,21 @@ proc spit {path text} {
     close $out
 }
 
-# Scratch project with the characteriser and, if asked, a netlist
-proc char_project {with_netlist} {
+# Scratch project with the characteriser and, if asked, a cell's netlist,
+# by default tests/cases/char_inv.spice as afra_inv_1
+proc char_project {with_netlist {cell afra_inv_1} {netlist ""}} {
     global root cases
+    if {$netlist eq ""} {
+        set netlist [file join $cases char_inv.spice]
+    }
     set dir [makeDirectory project.[incr ::projects]]
     file copy [file join $root char] $dir
     file mkdir [file join $dir signoff] [file join $dir build lef]
     file copy [file join $root signoff afra.limits.toml] [file join $dir signoff]
-    file copy [file join $root lef afra_inv_1.lef] [file join $dir build lef]
+    file copy [file join $root lef $cell.lef] [file join $dir build lef]
     if {$with_netlist} {
         file mkdir [file join $dir build extracted]
-        file copy [file join $cases char_inv.spice] [file join $dir build extracted afra_inv_1.spice]
+        file copy $netlist [file join $dir build extracted $cell.spice]
     }
     return $dir
 }
@@ -243,12 +247,7 @@ test settled-short-setup "set-up steps of 0.5 ns stop the characterisation of af
     if {![file exists $netlist]} {
         error "no extracted netlist $netlist; make test builds it first"
     }
-    set dir [makeDirectory project.[incr ::projects]]
-    file copy [file join $root char] $dir
-    file mkdir [file join $dir signoff] [file join $dir build lef] [file join $dir build extracted]
-    file copy [file join $root signoff afra.limits.toml] [file join $dir signoff]
-    file copy [file join $root lef afra_th34w2ss_1.lef] [file join $dir build lef]
-    file copy $netlist [file join $dir build extracted]
+    set dir [char_project 1 afra_th34w2ss_1 $netlist]
     exec patch -s -p1 -d $dir -i [file join $root tests faults char_setup_short.patch]
     set code [catch {exec tclsh [file join $dir char characterise.tcl] [file join $dir out] tt \
         -cells afra_th34w2ss_1 2>@1} output]
