@@ -372,3 +372,8 @@ Repairs after the sixth review
      - minor
      - Set-up holds 7.5 ns plus load; a rerun with doubled set-up must agree within 2% or 1 ps.
      - tests/char.test (reference-settled-rise, settled-*)
+   * - P20
+     - At power-up with RST low and KI high, both rails of three outputs came up high.
+     - minor
+     - doc/adder4.md: hold RST high while the supply comes up.
+     - documents only

@@ -12,7 +12,7 @@ Each dual-rail signal is NULL with both rails low, DATA0 with its 0-rail high an
 | Y0[3:0], Y1[3:0] | input | operand Y, 0-rails and 1-rails |
 | CI0, CI1 | input | carry in |
 | KI | input | request from the next stage, high for DATA and low for NULL |
-| RST | input | active high, forces every register to NULL; hold it at least 4.5 ns after the inputs reach NULL (see Reset) |
+| RST | input | active high, forces every register to NULL; hold it high at power-up, and at least 4.5 ns after the inputs reach NULL (see Reset) |
 | S0[3:0], S1[3:0] | output | registered sum rails |
 | CO0, CO1 | output | registered carry-out rails |
 | VDD, VSS | supply | 1.20 V at tt, 1.08 V at ss |
@@ -22,6 +22,8 @@ Each dual-rail signal is NULL with both rails low, DATA0 with its 0-rail high an
 The adder follows the four-phase NULL Convention Logic protocol. With KI high and every input at NULL, you apply a DATA set. The outputs are complete only once every input has arrived, because each sum rail needs all three inputs of its full adder. When every output is DATA, the next stage lowers KI, and you return every input to NULL. The registers hold their DATA while KI is low and the inputs are still DATA, and they return to NULL once both KI and their rail are low. KI rises again only when every output is NULL.
 
 ## Reset
+
+Hold RST high, with every input at NULL, while the supply comes up, and release it as below. A register that powers up with KI high keeps whatever level the supply ramp leaves it, so without a reset both rails of an output can come up high.
 
 RST clears the ten registers and nothing else. The threshold gates have no reset, and they return to NULL only when NULL reaches them through the carry chain. You must therefore hold RST high, with every input at NULL, until NULL has passed the whole adder. If RST falls earlier while KI is high, a register whose rail is still high sets again and the adder leaves reset with a stale DATA.
 
